@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_cell bias sf_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics deps
+.PHONY: all netlist deps
 all: netlist
 
 # Python packages of the measurement scripts and tests
@@ -29,11 +29,8 @@ build/netlist/%.spice: xschem/%.sch
 
 netlist: $(NETLISTS)
 
-schematics:
-	python3 xschem/make_schematics.py
-
 # the filter at tt: cutoff, HD3 and passband gain in both modes
-.PHONY: sim test check ekv schematics-check
+.PHONY: sim test check ekv
 sim: deps netlist
 	signoff sim signoff/biquad.toml ac --corner tt
 	signoff sim signoff/biquad.toml hd3 --corner tt
@@ -42,13 +39,7 @@ sim: deps netlist
 test: deps netlist
 	python3 -m pytest -q tests
 
-# the committed schematics must be what their generator types out
-schematics-check:
-	@mkdir -p build/schematics
-	python3 xschem/make_schematics.py --out build/schematics
-	for cell in $(CELLS); do diff -q build/schematics/$$cell.sch xschem/$$cell.sch; done
-
-check: deps netlist schematics-check test
+check: deps netlist test
 	signoff run signoff/biquad.toml
 
 # device EKV parameters for doc/sizing.rst

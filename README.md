@@ -64,7 +64,7 @@ the datasheet.
 
 ```
 make sim      # the filter at tt: cutoff, HD3 and passband gain in both modes
-make check    # everything CI runs: netlists, schematic check, pytest, signoff run
+make check    # everything CI runs: netlists, pytest, signoff run
 ```
 
 Both install the Python packages of requirements.txt with pip first. `.ci/run` runs `make check`,
@@ -89,7 +89,7 @@ is the signoff run and 42 to 52 s pytest).
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics gm_cell, bias and sf_buf, typed out by `make_schematics.py` from its device tables |
+| xschem/ | leaf schematics gm_cell, bias and sf_buf, drawn in xschem |
 | netlist/ | `biquad.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad`, wire loads) |
 | benches/ | ngspice testbenches, one per bench of signoff/biquad.toml |
 | measure/ | Python scripts that turn a bench's records into figures |
