@@ -14,10 +14,17 @@ RMODE SMODE MODE 1k
 xbias VDD 0 IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias
 xcell VDD 0 INP INN OUTP OUTN VCM itail1 icm1 mode_buf moden_buf cmfb cmfb gm_cell
 
+* tail current: a copy of the sink at the cell's own itail and tail voltages, because the devices of an
+* extracted cell are renumbered and can't be probed (its nets keep their names)
+EGATE copygate 0 itail1 0 1
+EDRAIN copydrain 0 xcell.tail 0 1
+VTAIL copydrain copysink 0
+xcopy copysink copygate 0 0 sg13_lv_nmos w=192u l=8u ng=24 m=1
+
 * the unused shares of the bank run into diodes as the other cells would take them
-xtd2 itail2 itail2 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
-xtd3 itail3 itail3 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
-xtd4 itail4 itail4 0 0 sg13_lv_nmos w=6u l=1u ng=1 m=1
+xtd2 itail2 itail2 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
+xtd3 itail3 itail3 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
+xtd4 itail4 itail4 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
 xcd2 icm2 icm2 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
 xcd3 icm3 icm3 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
 xcd4 icm4 icm4 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
@@ -43,7 +50,7 @@ let vid = v(VIDN)
 let iod = i(VOP)-i(VON)
 wrdata cell_dc_narrow.txt vid iod
 op
-let itail_narrow = @n.xcell.xmt.nsg13_lv_nmos[ids]
+let itail_narrow = i(VTAIL)
 print itail_narrow
 
 alterparam wide=1
@@ -53,7 +60,7 @@ let vid = v(VIDN)
 let iod = i(VOP)-i(VON)
 wrdata cell_dc_wide.txt vid iod
 op
-let itail_wide = @n.xcell.xmt.nsg13_lv_nmos[ids]
+let itail_wide = i(VTAIL)
 print itail_wide
 .endc
 .end

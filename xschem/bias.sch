@@ -7,35 +7,37 @@ E {}
 T {bias: cascoded reference, PMOS current bank, VCM divider and mode buffers} -900 -700 0 0 0.4 0.4 {}
 T {cascode bias, leaves the bank
 about 0.4 V of VSD at every corner} -760 -480 0 1 0.2 0.2 {}
-T {2.5 uA for the cascode bias} -760 -125 0 1 0.2 0.2 {}
+T {2.5 uA for the cascode bias, at MN0's L} -760 -125 0 1 0.2 0.2 {}
 T {cascode diode, so MN1
 sees MN0's VDS} -310 -215 0 1 0.2 0.2 {}
-T {IREF diode, 10 uA at IC 1.6
-low VGS leaves MN1C its VDS} -260 -70 0 1 0.2 0.2 {}
+T {IREF diode, 10 uA at IC 3.6; 578 um2, since
+its copy sets every cell's tail; W/L 2
+keeps its VGS over VDSsat at fast_hot} -260 -70 0 1 0.2 0.2 {}
 T {cascode, as MN0C} 310 -215 0 0 0.2 0.2 {}
-T {copies IREF into the PMOS bank} 260 -75 0 0 0.2 0.2 {}
-T {bank diode, 0.625 uA per 0.7 um finger (IC 9)
-its VSD is its VSG while the outputs sit near
-0.4 V, which costs 2 % at L 2 um} 140 -490 0 1 0.2 0.2 {}
-T {tail share, 6.25 uA,
-x4 in the cell's sink} 660 -480 0 0 0.2 0.2 {}
-T {cascode, mirror
-fingers at L 1 um} 730 -280 0 0 0.2 0.2 {}
+T {copies IREF into the PMOS bank, as MN0} 260 -75 0 0 0.2 0.2 {}
+T {bank diode, 0.625 uA per 1.96/5.6 um finger (IC 9);
+fingers at 8 times the first area for the cutoff's
+matching; the outputs sit near 0.4 V of VSD} 140 -490 0 1 0.2 0.2 {}
+T {tail share, 12.5 uA,
+x2 in the cell's sink} 660 -480 0 0 0.2 0.2 {}
+T {cascode, the mirror's fingers
+at L 2.8 um (W/L as before)} 730 -280 0 0 0.2 0.2 {}
 T {extra tail share,
-8.1 uA in wide mode} 960 -480 0 0 0.2 0.2 {}
-T {cascode, mirror
-fingers at L 1 um} 1030 -280 0 0 0.2 0.2 {}
+15 uA in wide mode} 960 -480 0 0 0.2 0.2 {}
+T {cascode, the mirror's fingers
+at L 2.8 um (W/L as before)} 1030 -280 0 0 0.2 0.2 {}
 T {steers the share to
 the cell in wide mode} 930 -95 0 0 0.2 0.2 {}
 T {dumps it in narrow mode,
 so the bank never switches} 1220 -150 0 0 0.2 0.2 {}
 T {CMFB share, 3.1 uA} 1460 -480 0 0 0.2 0.2 {}
-T {cascode, mirror
-fingers at L 1 um} 1530 -280 0 0 0.2 0.2 {}
-T {extra CMFB share,
-4.4 uA in wide mode} 1760 -480 0 0 0.2 0.2 {}
-T {cascode, mirror
-fingers at L 1 um} 1830 -280 0 0 0.2 0.2 {}
+T {cascode, the mirror's fingers
+at L 2.8 um (W/L as before)} 1530 -280 0 0 0.2 0.2 {}
+T {extra CMFB share, 3.75 uA in
+wide mode: a quarter of TX, so the
+CMFB balances the tail in both modes} 1760 -480 0 0 0.2 0.2 {}
+T {cascode, the mirror's fingers
+at L 2.8 um (W/L as before)} 1830 -280 0 0 0.2 0.2 {}
 T {steers, as MSTX1} 1730 -95 0 0 0.2 0.2 {}
 T {dumps, as MDTX1} 2020 -150 0 0 0.2 0.2 {}
 T {follower reference, 10 uA} 2260 -480 0 0 0.2 0.2 {}
@@ -284,62 +286,62 @@ C {opin.sym} 1550 1300 1 0 {name=p14 lab=icm3}
 C {opin.sym} 1550 1860 1 0 {name=p15 lab=icm4}
 C {opin.sym} 2200 -100 1 0 {name=p16 lab=isf}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 -200 0 1 {name=MN0C l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 -60 0 1 {name=MN0 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 -60 0 1 {name=MN0 l=17u w=34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -200 0 0 {name=MN1C l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -60 0 0 {name=MN1 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -680 -110 0 1 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -60 0 0 {name=MN1 l=17u w=34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -680 -110 0 1 {name=MN2 l=17u w=8.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -680 -460 0 1 {name=MPB l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 -460 0 1 {name=MP0 l=2u w=11.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -460 0 0 {name=MPTB1 l=2u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -260 0 0 {name=MPCTB1 l=1u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -460 0 0 {name=MPTX1 l=2u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -260 0 0 {name=MPCTX1 l=1u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -460 0 1 {name=MP0 l=5.6u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -460 0 0 {name=MPTB1 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -260 0 0 {name=MPCTB1 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -460 0 0 {name=MPTX1 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -260 0 0 {name=MPCTX1 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -130 0 0 {name=MSTX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -130 0 0 {name=MDTX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -460 0 0 {name=MPCB1 l=2u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -260 0 0 {name=MPCCB1 l=1u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -460 0 0 {name=MPCX1 l=2u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -260 0 0 {name=MPCCX1 l=1u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -460 0 0 {name=MPCB1 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -260 0 0 {name=MPCCB1 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -460 0 0 {name=MPCX1 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -260 0 0 {name=MPCCX1 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -130 0 0 {name=MSCX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -130 0 0 {name=MDCX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 300 0 0 {name=MPTB2 l=2u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 500 0 0 {name=MPCTB2 l=1u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 300 0 0 {name=MPTX2 l=2u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 500 0 0 {name=MPCTX2 l=1u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 300 0 0 {name=MPTB2 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 500 0 0 {name=MPCTB2 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 300 0 0 {name=MPTX2 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 500 0 0 {name=MPCTX2 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 630 0 0 {name=MSTX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 630 0 0 {name=MDTX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 300 0 0 {name=MPCB2 l=2u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 500 0 0 {name=MPCCB2 l=1u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=MPCX2 l=2u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 500 0 0 {name=MPCCX2 l=1u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 300 0 0 {name=MPCB2 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 500 0 0 {name=MPCCB2 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=MPCX2 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 500 0 0 {name=MPCCX2 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 630 0 0 {name=MSCX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 630 0 0 {name=MDCX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 860 0 0 {name=MPTB3 l=2u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1060 0 0 {name=MPCTB3 l=1u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 860 0 0 {name=MPTX3 l=2u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1060 0 0 {name=MPCTX3 l=1u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 860 0 0 {name=MPTB3 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 1060 0 0 {name=MPCTB3 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 860 0 0 {name=MPTX3 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1060 0 0 {name=MPCTX3 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1190 0 0 {name=MSTX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1190 0 0 {name=MDTX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 860 0 0 {name=MPCB3 l=2u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1060 0 0 {name=MPCCB3 l=1u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 860 0 0 {name=MPCX3 l=2u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1060 0 0 {name=MPCCX3 l=1u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 860 0 0 {name=MPCB3 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1060 0 0 {name=MPCCB3 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 860 0 0 {name=MPCX3 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1060 0 0 {name=MPCCX3 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1190 0 0 {name=MSCX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1190 0 0 {name=MDCX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1420 0 0 {name=MPTB4 l=2u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 1620 0 0 {name=MPCTB4 l=1u w=7u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1420 0 0 {name=MPTX4 l=2u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1620 0 0 {name=MPCTX4 l=1u w=9.1u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 1420 0 0 {name=MPTB4 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 1620 0 0 {name=MPCTB4 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1420 0 0 {name=MPTX4 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1620 0 0 {name=MPCTX4 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1750 0 0 {name=MSTX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1750 0 0 {name=MDTX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1420 0 0 {name=MPCB4 l=2u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1620 0 0 {name=MPCCB4 l=1u w=3.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1420 0 0 {name=MPCX4 l=2u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=MPCCX4 l=1u w=4.9u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1420 0 0 {name=MPCB4 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1620 0 0 {name=MPCCB4 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1420 0 0 {name=MPCX4 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=MPCCX4 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1750 0 0 {name=MSCX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1750 0 0 {name=MDCX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -460 0 0 {name=MPSF l=2u w=11.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -260 0 0 {name=MPCSF l=1u w=11.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -460 0 0 {name=MPSF l=5.6u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -260 0 0 {name=MPCSF l=2.8u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -500 460 0 0 {name=RT w=0.5e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -500 580 0 0 {name=RB w=0.5e-6 l=165e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -640 580 0 0 {name=CV model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}

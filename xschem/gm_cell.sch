@@ -25,12 +25,12 @@ T {holds gsp at vss
 in wide mode} 140 225 0 1 0.2 0.2 {}
 T {pass switch, side n} 1140 95 0 0 0.2 0.2 {}
 T {pull-down, side n} 1140 225 0 0 0.2 0.2 {}
-T {tail sink, W/L 24
-VDSsat under 0.1 V up to 73 uA
-L 2 um, since at 1 um its VDS
-above the diode's adds 13 %} 580 320 0 1 0.2 0.2 {}
-T {tail diode, 1:4 of MT
-(6 um fingers)} 900 330 0 0 0.2 0.2 {}
+T {tail sink, W/L 24 for VDSsat under 0.1 V
+at slow_hot; 1536 um2 of gate, because the
+cutoff follows this mirror's matching} 580 320 0 1 0.2 0.2 {}
+T {tail diode, 1:2 of MT (8 um fingers);
+1:2 rather than 1:4 halves its share
+of the cutoff's mismatch variance} 900 330 0 0 0.2 0.2 {}
 T {DDA pair, IC 11 at 7 uA
 the larger VGS leaves the pair VDS
 between VCM - VGS and the diode} 1720 -70 0 0 0.2 0.2 {}
@@ -190,16 +190,16 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MSPP l=0.13u w=3u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MSNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 120 0 1 {name=MSPN l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 240 0 1 {name=MSNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 360 0 0 {name=MTD l=2u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 360 0 1 {name=MT l=2u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 360 0 0 {name=MTD l=8u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 360 0 1 {name=MT l=8u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 -320 0 0 {name=MLP l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 -320 0 1 {name=MLN l=1u w=28u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2110 -340 0 0 {name=MCP l=1u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -340 0 0 {name=MCPS l=1u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -120 0 0 {name=MCA1 l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -120 0 1 {name=MCA2 l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -120 0 1 {name=MCB1 l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -120 0 0 {name=MCB2 l=2u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -120 0 0 {name=MCA1 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -120 0 1 {name=MCA2 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -120 0 1 {name=MCB1 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -120 0 0 {name=MCB2 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2110 220 0 0 {name=MCD l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1850 120 0 1 {name=MCTA l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2410 120 0 0 {name=MCTB l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
