@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_cell bias sf_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist deps
-all: netlist
+.PHONY: all netlist deps gds rules
+all: netlist gds
 
 # Python packages of the measurement scripts and tests
 deps: build/deps.stamp
@@ -29,6 +29,16 @@ build/netlist/%.spice: xschem/%.sch
 
 netlist: $(NETLISTS)
 
+# drawn gm_cell, written by its KLayout script at build time
+gds: build/gds/gm_cell.gds
+build/gds/gm_cell.gds: layout/gm_cell.py build/deps.stamp
+	@mkdir -p build/gds
+	python3 layout/gm_cell.py
+
+# the project's own measure of LU.b and the wide-metal spacing rules
+rules: gds
+	python3 layout/rules.py build/gds/gm_cell.gds --top gm_cell
+
 # the filter at tt: cutoff, HD3 and passband gain in both modes
 .PHONY: sim test check ekv
 sim: deps netlist
@@ -39,9 +49,27 @@ sim: deps netlist
 test: deps netlist
 	python3 -m pytest -q tests
 
-check: deps netlist test
+check: deps netlist gds rules test
+	signoff run signoff/gm_cell.toml
 	signoff run signoff/biquad.toml
+
+# runs outside CI, each recorded in doc/ with the run that made it
+.PHONY: crossings cutoff-samples layout-plot
+crossings: deps netlist gds
+	signoff run records/crossings.toml | tee build/crossings.log
+
+cutoff-samples: deps netlist gds
+	@mkdir -p build/records
+	for corner in slow_hot fast_cold; do signoff sim signoff/biquad.toml ac --corner $$corner --samples 300; done | tee build/records/cutoff_300.txt
+
+layout-plot: gds
+	python3 layout/plot.py build/gds/gm_cell.gds doc/gm_cell.png
 
 # device EKV parameters for doc/sizing.rst
 ekv:
 	python3 measure/ekv_extract.py --workdir build/ekv
+
+# the cutoff's mismatch variance, one group of devices at a time (schematic)
+.PHONY: variance-split
+variance-split: deps netlist
+	for corner in fast_cold slow_hot; do python3 records/variance_split.py --corner $$corner --samples 100; done | tee build/variance_split.txt

@@ -11,7 +11,7 @@ XC a vss cparasitic c={10f + 2f*route}
 * integrating caps, one grounded cap_cmim per side
 * C1 = 2 C2 for Q = 0.707; C1 trimmed so that mean -+ 3 sigma of the cutoff at slow_hot and fast_cold
 * leave equal margins to the window, wire and device loads counted
-.param c1side=74.75u c2side=53.4u
+.param c1side=74.1u c2side=53.4u
 
 * bias, mode buffers and VCM
 xbias VDD VSS IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias

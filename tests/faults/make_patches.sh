@@ -1,27 +1,71 @@
 #!/usr/bin/env bash
-# Writes unit_switch_polarity.patch against the committed xschem/gm_cell.sch. Rerun it whenever that schematic changes.
+# Writes the planted fault patches against the committed gm_cell schematic and layout script. Rerun it whenever either changes.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-# the unit-switch gate net of gm_cell moves from mode to moden
-mkdir -p "$work/a/xschem" "$work/b/xschem"
-cp "$root/xschem/gm_cell.sch" "$work/a/xschem/"
-cp "$root/xschem/gm_cell.sch" "$work/b/xschem/"
+# copies a and b of the named files in a folder of their own
+fresh() {
+  rm -rf "$work/a" "$work/b"
+  for file in "$@"; do
+    mkdir -p "$work/a/$(dirname "$file")" "$work/b/$(dirname "$file")"
+    cp "$root/$file" "$work/a/$file"
+    cp "$root/$file" "$work/b/$file"
+  done
+}
+
+differences() {
+  for file in "$@"; do
+    (cd "$work" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file" || true)
+  done
+}
+
+# unit switches on moden: the schematic's switch gate labels, and the layout's mode and moden pin labels
+fresh xschem/gm_cell.sch layout/gm_cell.py
 sheet="$work/b/xschem/gm_cell.sch"
 labels=$(grep -c '^C {lab_pin.sym} .*lab=mode}$' "$sheet" || true)
 [ "$labels" -eq 2 ] || { echo "expected two mode labels (one per switch pair) in gm_cell.sch, found $labels" >&2; exit 1; }
-
 # The wires keep the net name xschem saved on them, so they are renamed with the labels.
 sed -i -e '/^C {lab_pin.sym} /s/lab=mode}$/lab=moden}/' -e '/^N /s/{lab=mode}$/{lab=moden}/' "$sheet"
-
+label='    def label(self, layer, text, x, y):'
+[ "$(grep -cxF "$label" "$work/b/layout/gm_cell.py")" -eq 1 ] || { echo "expected one label method in layout/gm_cell.py" >&2; exit 1; }
+python3 - "$work/b/layout/gm_cell.py" "$label" <<'PYTHON'
+import sys
+path, label = sys.argv[1], sys.argv[2]
+text = open(path).read()
+swapped = label + '\n        text = {"mode": "moden", "moden": "mode"}.get(text, text)'
+open(path, "w").write(text.replace(label + "\n", swapped + "\n"))
+PYTHON
 {
   printf 'Deliberate test bug: the unit switches of gm_cell take moden where they need mode.\n'
-  printf 'The two labels on the switch gates (and the wires under them) are renamed, so all four\n'
-  printf 'switch gates (MSPP, MSNP, MSPN, MSNN) move to moden. In narrow mode the switched units\n'
-  printf 'are held off and in wide mode all three run, so Gm no longer matches between the modes\n'
-  printf 'and the wide-mode cutoff moves up. Written by tests/faults/make_patches.sh.\n\n'
-  (cd "$work" && diff -u --label a/xschem/gm_cell.sch --label b/xschem/gm_cell.sch a/xschem/gm_cell.sch b/xschem/gm_cell.sch || true)
+  printf 'In the schematic the two labels on the switch gates (and the wires under them) are renamed,\n'
+  printf 'and in the layout the mode and moden pin labels change places, so in both views the four\n'
+  printf 'switch gates (MSPP, MSNP, MSPN, MSNN) hang on moden. In narrow mode the switched units are\n'
+  printf 'held off and in wide mode all three run, so Gm no longer matches between the modes and the\n'
+  printf 'wide-mode cutoff moves up. Written by tests/faults/make_patches.sh.\n\n'
+  differences xschem/gm_cell.sch layout/gm_cell.py
 } > "$root/tests/faults/unit_switch_polarity.patch"
 (cd "$root" && patch -p1 --dry-run -s < tests/faults/unit_switch_polarity.patch)
+
+# the tie bars under the bands of gm_cell's layout lose their diffusion, so only the rings tie the substrate
+fresh layout/gm_cell.py
+script="$work/b/layout/gm_cell.py"
+bar='        self.tap(left_edge - TAP / 2, bottom, right_edge + TAP / 2, bottom + TAP, implant)'
+[ "$(grep -cxF "$bar" "$script")" -eq 1 ] || { echo "expected one band tie bar in layout/gm_cell.py" >&2; exit 1; }
+python3 - "$script" "$bar" <<'PYTHON'
+import sys
+path, bar = sys.argv[1], sys.argv[2]
+metal = ("        self.box(METAL1, left_edge - TAP / 2, bottom + (TAP - TAP_METAL) / 2, right_edge + TAP / 2,\n"
+         "                 bottom + (TAP + TAP_METAL) / 2)")
+text = open(path).read()
+open(path, "w").write(text.replace(bar + "\n", metal + "\n"))
+PYTHON
+{
+  printf 'Deliberate test bug: the bar under each band of the gm_cell layout is drawn in Metal1 alone,\n'
+  printf 'without its diffusion and contacts, so the substrate is tied only by the ring round the NMOS.\n'
+  printf 'The middle of the tail rows then lies farther than 20 um from any tie (LU.b), which\n'
+  printf 'layout/rules.py reports. Written by tests/faults/make_patches.sh.\n\n'
+  differences layout/gm_cell.py
+} > "$root/tests/faults/band_ties_missing.patch"
+(cd "$root" && patch -p1 --dry-run -s < tests/faults/band_ties_missing.patch)
