@@ -1,12 +1,20 @@
 Design review
 =============
 
-The plan was reviewed before design by people who had no part in it and who worked concrete cases
-through it by reading and arithmetic. A second set of cases came later, also from reading. The
-table keeps every case, its severity, what the design does about it and the test or run that
-covers it now. Where the part is not built yet, the case stands in ``signoff/pending`` under that
-part, with the rule it sets. Figures in the table come from ``signoff run signoff/biquad.toml`` on
-the schematic netlists, at the five locked corners.
+The plan went through four rounds of review, each worked by reading and arithmetic on concrete
+cases (headroom, range, stability and start-up at the worst corner with real loads). The first two
+rounds read the plan before any design, the third read the plan and the specification again, and
+the fourth read the landed first filter and ran short simulations of it, at conditions that CI does
+not use among them. The table keeps every case, its severity, what the design does about it and the
+test or run that covers it now. Unless a row names another run, its figures come from
+``signoff run signoff/biquad.toml`` with the extracted gm_cell and the bias and sf_buf schematics, at
+the five locked corners.
+
+The replica servo of cases 1 and 11 to 20 is no longer part of this design. The mirrored flat tail,
+sized for matching, holds the cutoff inside the window over the corners and mismatch (cases 21, 26
+and 27), so the servo moved past the specification, to the cutoff tuning loop that the specification
+leaves to a later phase. Its rules stay in the rows below for that work, and its open item is gone
+from ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,18 +29,19 @@ the schematic netlists, at the five locked corners.
      - NMOS mobility goes as T^-2.4 in the kit, so with a flat tail gm falls as about 1/T and the
        cutoff spread over the corners leaves almost no window.
      - serious
-     - A replica servo that holds gm = k/R in both modes. This first filter still runs from a flat
-       tail; the measured gm exponent is -0.93 (IC 2) and -0.91 (IC 12), and the flat-tail cutoff
-       spans 3.58 to 6.53 MHz. The servo is not built yet.
-     - cutoff_narrow and cutoff_wide at five corners; ``make ekv`` (doc/sizing.rst); servo pending
+     - A replica servo was planned. The flat tail kept instead spans 3.70 to 6.57 MHz over the
+       corners once C1 is centred (gm exponent -0.93 at IC 2 and -0.91 at IC 12, ``make ekv``), and
+       the matched tail path keeps mismatch inside the rest of the window (case 21).
+     - cutoff_narrow and cutoff_wide at five corners; the sampled cutoff rows
    * - 2
      - With K = 5 the node Y CMFB loop has under 55 degrees, and breaking it at one cell moves the
        load-gate capacitance off the driver, so a wrong bench reads a healthy margin.
      - serious
      - K = 2, loads at L = 1 um. The cmfb bench breaks both cells of a node at cmfb/pgate on
        ``biquad_core`` and drives them alike with Tian's two injections.
-     - cmfb_pm at five corners, both nodes, both modes (83 to 88 degrees); tests/test_tian.py
-       checks the script on two loops of known margin
+     - cmfb_pm at five corners, both nodes, both modes (79.8 degrees least, fast_cold);
+       cell_cmfb_pm on the drawn cell; tests/test_tian.py checks the script on two loops of known
+       margin
    * - 3
      - Extracted netlists renumber devices, so ``@m`` probes in a saturation bench void the run.
      - serious
@@ -45,20 +54,20 @@ the schematic netlists, at the five locked corners.
      - serious
      - Loads at IC 2.6 to 5.4 and L = 1 um. The DDA pair was moved to IC 11 because its own VGS
        buys it VDS (doc/failures.rst).
-     - headroom bench at five corners: 50 mV at slow_cold, 49 mV at slow_hot
+     - headroom bench at five corners: 56 mV at slow_cold, 52 mV at slow_hot
    * - 5
      - At IC 12 the input pair needs 0.23 to 0.30 V of VDSsat, which fails at the hot fast corners
        with the input common mode 50 mV high.
      - serious
      - Input common-mode window VCM +- 20 mV, with the previous stage taking VCM from the pin.
-     - headroom bench at both ends of the window at five corners; the crossing ff, 85 C, 1.14 V
-       is not run yet (pending)
+     - headroom bench at both ends of the window at five corners, and at the crossing ff, 85 C,
+       1.14 V (37 mV, doc/crossings.rst)
    * - 6
      - Noise was budgeted at the output, without flicker or switch noise.
      - serious
      - Input-referred .noise from one differential source with the 1 kohm source resistors, U0
        without a series switch and 5.6 um2 of gate, pass switches at 2.7 kohm.
-     - dr_narrow and dr_wide at 85 C at five corners (46.8 and 51.4 dB worst)
+     - dr_narrow and dr_wide at 85 C at five corners (47.0 and 51.5 dB worst)
    * - 7
      - Cell polarity undefined, so Gm4 could be crossed into a negative conductance and the filter
        would oscillate.
@@ -70,11 +79,11 @@ the schematic netlists, at the five locked corners.
      - slow_cold is not the tightest headroom corner.
      - moderate
      - Devices sized at their worst corner; the project adds a headroom row at every corner.
-     - saturation_every_corner (worst at slow_hot, 49 mV)
+     - saturation_every_corner (37 mV least, at fast_hot, on the IREF diode); the crossings
    * - 9
      - f-3dB is not f0 once the cells' output conductance lowers Q.
      - moderate
-     - f-3dB is measured and centred per mode (4.84 and 4.87 MHz at tt).
+     - f-3dB is measured and centred per mode (4.95 and 4.96 MHz at tt).
      - cutoff rows
    * - 10
      - CPU time about twice the first estimate.
@@ -87,58 +96,127 @@ the schematic netlists, at the five locked corners.
        see a wrong tail.
      - serious
      - The start-up figure waits for the tail diode's gate to settle within 1 % of tail current.
-       The servo and its precharge are not built yet.
-     - startup at five corners, both modes (0.32 us worst); servo pending
+       The servo moved past the specification.
+     - startup at five corners, both modes (1.82 us worst, slow_hot)
    * - 12
      - The replica's own CMFB loop had no capacitor and no bench.
      - serious
-     - Not built yet. Its cmfb/pgate will be broken by the cmfb bench like the cells'.
-     - servo pending
+     - Moved past the specification with the servo; the rule stays for it.
+     - none in this design
    * - 13
      - Under the servo the tail runs 1.45 times higher at slow_hot and the tail sink falls into
        triode.
      - serious
-     - Tail sink W/L 24 at L = 2 um, sized for 73 uA; the flat tail does not yet exercise it.
-     - saturation_every_corner; servo pending
+     - Tail sink W/L 24, now at L = 8 um. The flat tail does not raise the current at slow_hot.
+     - saturation_every_corner
    * - 14
      - The servo holds the chord Iod/dV, not gm, so its cutoff spread is wider than first budgeted.
      - serious
-     - cell_dc reports the chord-to-gm ratio (0.963 at 60 mV, 0.972 at 120 mV at tt); the replica
-       is not built yet.
-     - cell_dc; servo pending
+     - cell_dc reports the chord-to-gm ratio (0.962 at 60 mV, 0.970 at 120 mV at tt). Moved past
+       the specification with the servo.
+     - cell_dc
    * - 15
      - A replica that is a gm_cell instance would take the planted mode fault too and hide it.
      - moderate
-     - The planted fault patches gm_cell alone; gm_replica will be its own leaf.
+     - The planted fault patches gm_cell alone, in its schematic and its layout.
      - faults (cutoff_wide catches the swapped switch polarity)
    * - 16
      - A fixed comparison current would halve wide-mode gm under the servo.
      - moderate
-     - Not built yet; the comparison current must switch with dV.
-     - servo pending
+     - Moved past the specification with the servo; the rule stays for it.
+     - none in this design
    * - 17
      - Narrow-mode HD3 at slow_cold has under 3 dB of margin.
      - moderate
-     - Measured at every corner; the flat tail keeps IC near 2.4 at slow_cold.
-     - hd3_narrow at five corners (-45.6 dBc worst, at slow_cold)
+     - Measured at every corner; the flat tail keeps IC near 2.5 at slow_cold.
+     - hd3_narrow at five corners (-45.8 dBc worst, at slow_cold)
    * - 18
      - Deleting every wire load of an extracted gm_cell also deletes the route of nodes X and Y,
        which the cell's extraction does not hold, so CI would read the cutoff about 5 % high.
      - serious
-     - Not built yet. Rule for the drawn cell: keep every inter-block wire load (all of those in
-       ``netlist/biquad.spice`` are), and delete only estimates of nets inside the extracted cell.
-     - layout pending
+     - Every wire load of ``netlist/biquad.spice`` stands for route between blocks and stays with
+       the extracted cell; the file held no estimate of a net inside gm_cell. The extraction adds
+       about 55 fF on each output of a cell.
+     - cutoff rows and sampled cutoff rows on the extracted cell
    * - 19
      - No replica output capacitor gives both the replica's CMFB loop and the servo loop their
        margin: 2 pF leaves the CMFB about 40 degrees, 8 pF leaves the servo about 13.
      - serious
-     - Not built yet. Rule for the servo: about 8 pF a side on the replica's outputs as the servo's
-       only integrator, later poles well above crossover, the area budgeted.
-     - servo pending
+     - Moved past the specification with the servo. Rule kept for it: about 8 pF a side on the
+       replica's outputs as the servo's only integrator, later poles well above crossover.
+     - none in this design
    * - 20
      - A start-up bench that judges settling against its own final value accepts a servo that
        settles 30 % low.
      - serious
-     - Not built yet. Rule for the servo: the start-up bench also requires the final tail current
-       within 2 % of the regulated value from a separate operating point with the precharge off.
-     - servo pending
+     - No self-biased block in this design. Rule kept for the servo: the start-up bench also
+       requires the final tail current within 2 % of the value from a separate operating point with
+       the precharge off.
+     - startup (tail bias, node common modes and output)
+   * - 21
+     - The cutoff left the window with mismatch: 30 samples at slow_hot gave a narrow-mode sigma of
+       1.7 % and mean - 3 sigma of 3.41 MHz, and fast_cold reached 6.97 MHz at mean + 3 sigma. The
+       locked cutoff rows carry no samples, so CI did not see it.
+     - serious
+     - The tail path is sized for current matching (1:2 cell mirror MTD 96/8 and MT 192/8, IREF
+       pair 34/17, bank fingers 1.96/5.6 um) and drawn common-centroid in the cell; C1 is centred on
+       the sampled ends.
+     - cutoff_narrow_sampled and cutoff_wide_sampled at slow_hot and fast_cold (3.669 to 6.625 MHz);
+       the 300-sample record (``make cutoff-samples``, doc/sizing.rst)
+   * - 22
+     - The VCM decoupling note gave a 0.5 kHz corner, where 24.8 kohm with 2 pF sits near 3 MHz,
+       and VCM passes about 71 % of supply ripple.
+     - minor
+     - Note corrected in the bias schematic. The README's port table gives the pin's source
+       impedance (24.5 kohm, corner 2.3 MHz) and supply transfer (0.71), from the vcm bench.
+     - vcm bench (figures, no row); read
+   * - 23
+     - The leaf schematics were parts lists typed out from Python tables, with no wire.
+     - moderate
+     - gm_cell, bias and sf_buf are drawn in xschem with wires along the signal paths. Their
+       netlists were compared once with the typed-out ones (same devices, sizes and nets), and the
+       generator is gone.
+     - LVS of the drawn gm_cell against its schematic (signoff/gm_cell.toml)
+   * - 24
+     - The results read as met over mismatch, where only the offset was sampled, at tt.
+     - minor
+     - The README names the sampled rows and their corners, and says which figures come from the
+       extracted cell and which from the schematic.
+     - read
+   * - 25
+     - This record named people as reviewers.
+     - minor
+     - Reworded with no actor.
+     - read
+   * - 26
+     - The matching plan aimed at the shared mirrors and the easier corner. Per-cell tail errors
+       add (the cutoff follows Gm2, Gm3 and Gm4), the cell's tail diode holds half the variance,
+       and fast_cold narrow is the binding case.
+     - serious
+     - Sized at fast_cold in narrow mode from a simulated split, one group's mismatch at a time
+       (``make variance-split``): before, MTD 56 %, IREF copy 27 %, MT 15 %, shares 7 %, bank diode
+       2 % at fast_cold; after, the narrow sigma there fell from 2.26 % to 0.46 % (100 samples,
+       schematic).
+     - cutoff_narrow_spread and cutoff_wide_spread; the 300-sample record
+   * - 27
+     - The window at mean -+ 3 sigma alone accepted a sample sigma near 1.6 %, and 30 samples read
+       sigma 20 % low on about 7 % of seed sets.
+     - serious
+     - Sigma/mean rows at most 0.7 % per mode at slow_hot and fast_cold beside the window rows; the
+       design reads 0.23 to 0.37 % there, and a 300-sample run at both corners is recorded.
+     - cutoff_narrow_spread and cutoff_wide_spread; the 300-sample record
+   * - 28
+     - Geometric centring does not give equal margin at mean -+ 3 sigma, because fast_cold has the
+       larger sigma.
+     - minor
+     - C1 was set from the sampled ends of the extracted cell, not from the geometric mean: the
+       30-sample rows leave 4.8 % to 3.5 MHz and 5.4 % to 7.0 MHz.
+     - cutoff_narrow_sampled and cutoff_wide_sampled
+   * - 29
+     - One cell carrying a whole node's capacitance has half the node's loop gain, so its CMFB
+       margin would read high.
+     - minor
+     - The cell_cmfb bench loads each output with its own half of node Y (half of C2, half of the
+       route, one cell's input gates, the follower whole), and the filter's cmfb_pm on biquad_core
+       stays the governing row.
+     - cell_cmfb_pm (77.4 degrees least, fast_cold, extracted); cmfb_pm

@@ -90,3 +90,51 @@ Pass switch over 3 kohm at slow_hot
 The first unit switch (W/L 12) measured 3.2 kohm at slow_hot with the input at the common mode and
 4.4 kohm with the input 60 mV below it. It is now W = 3 um (W/L 23), which gives 2.7 kohm in the
 worst case.
+
+Cutoff spread over mismatch
+---------------------------
+
+Thirty samples of the first filter at slow_hot gave a narrow-mode cutoff sigma of 1.7 %, and the
+three-sigma span at slow_hot and fast_cold was wider than the 2 to 1 window. The variance split
+(``make variance-split``, doc/sizing.rst) put 56 % of it in the cell's tail diode MTD, 15 % in the
+tail sink MT and 27 % in the IREF copy at fast_cold in narrow mode. The tail path was resized by area
+in three attempts, each run as ``signoff sim signoff/biquad.toml ac --samples 100`` at fast_cold and
+slow_hot on copies of the schematic netlists (scratch runs, not kept).
+
+- First attempt: MTD and MT at 16 times their area (L = 8 um, 1:4 kept), MN0 and MN1 at 36 times,
+  the bank fingers at 8 times with their cascodes widened alike. The widened cascodes had a lower VSG,
+  so the bank mirrors fell into triode (-47 mV at fast_cold), and MN2, left at L = 2 um beside the
+  longer MN0, fed the cascode bias 0.5 uA instead of 2.5 uA. The cascodes now keep their W/L (1.96 /
+  2.8 um per finger) and MN2 has MN0's length.
+- Second attempt, with those fixes: 0.59 % at fast_cold and 0.43 % at slow_hot in narrow mode. The
+  row limit is 0.7 %, and 30 samples can read 20 % high, so the margin was too thin. MTD still held
+  57 % of the variance because a 1:4 mirror gives the diode a quarter of the sink's area.
+- Third attempt: a 1:2 cell mirror (MTD 96/8, MT 192/8), with the bank's tail shares doubled. This
+  gave 0.49 % and 0.36 %, at 0.07 mW more supply power.
+
+Narrow-mode nodes 21 mV under VCM after the resize
+--------------------------------------------------
+
+The resized filter's narrow-mode cutoff sat 2 % under the wide one, so the narrow tail share was
+raised from 20 to 21 fingers. The startup row then failed at slow_hot: both integrating nodes settled
+21 mV under VCM in narrow mode, past the 20 mV criterion. The CMFB loads carry four times the CMFB
+share, and that no longer matched the tail. The modes are now matched from the other side: the
+wide extra share went from 26 to 24 fingers, and the extra CMFB share from 7 to 6, so the tail is
+exactly four times the CMFB share in both modes (20 and 5, 44 and 11 fingers).
+
+IREF diode at the edge of saturation at fast_hot
+------------------------------------------------
+
+At 48/12 um (W/L 4, 36 times the first area) the IREF diode MN0 had 2.6 mV of VGS over VDSsat at
+fast_hot in the headroom bench, against 73 mV at 8/2 um. In the kit's model the long device needs
+a lower VGS for the same current, so its VGS fell to its VDSsat. It is now 34/17 um (W/L 2),
+whose larger VGS leaves 37 mV, and MN2 moved to 8.5/17 um with it.
+
+Switch-polarity fault no longer caught once the cell was extracted
+------------------------------------------------------------------
+
+With gm_cell's layout in the filter configuration, every bench simulates the extracted cell, so the
+planted fault that moved the switch gates to moden in the schematic alone changed nothing the filter
+saw, and the faults check failed. The patch now makes the same slip in both views (the switch gate
+labels in the schematic, the mode and moden pin labels in the layout), and cutoff_wide catches it
+again (10.4 MHz at fast_cold).

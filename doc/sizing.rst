@@ -4,8 +4,8 @@ Sizing
 The filter is four equal gm_cell transconductors on two grounded MIM pairs, a bias block and a
 source-follower buffer. Every size below comes from the EKV charge-based relations with parameters
 extracted from the kit, and was then checked in simulation. Unless a run is named otherwise, the
-figures are from ``signoff run signoff/biquad.toml`` on the schematic netlists (xschem leaves,
-hand-written top level) with the kit's typical models at 1.2 V and 27 C. A few come from one-off
+figures are from ``signoff run signoff/biquad.toml`` with the kit's typical models at 1.2 V and
+27 C, on the extracted gm_cell and the bias and sf_buf schematics. A few come from one-off
 simulations of a single device or capacitor made while sizing, and say so.
 
 Device parameters
@@ -75,9 +75,10 @@ IC         L = 1 um    L = 2 um
 
 Both modes are therefore close to the weak-inversion 1/T law. With a tail current that is flat over
 temperature, gm alone would move the cutoff by about +17 % at -20 C and -15 % at 85 C around its
-value at 27 C. This first filter runs from such a flat tail, and the whole-filter ac bench puts
-the cutoff at 3.58 MHz (slow_hot) to 6.53 MHz (fast_cold) against the 3.5 to 7.0 MHz window, with
-no mismatch counted. That 2 % at the low end is why the replica servo follows.
+value at 27 C. The filter runs from such a flat tail, and the whole-filter ac bench puts the cutoff
+at 3.70 MHz (slow_hot) to 6.57 MHz (fast_cold) against the 3.5 to 7.0 MHz window, a span of 1.77 to
+1. What is left of the window must hold the mismatch, which sets the tail path's sizes (see "Cutoff
+over mismatch" below).
 
 Integrating nodes
 -----------------
@@ -87,11 +88,14 @@ one side. With equal cell transconductance G the biquad has f0 = G / (2 pi sqrt(
 Q = sqrt(C2/C1), so C1 = 2 C2 gives Q = 0.707. The output conductance of the two cells on each node
 lowers Q a little and moves f-3dB off f0, so we centre f-3dB itself.
 
-The cells run at G = 205 uS (cell_dc at tt). The MIM sides are 76.1 um (node X) and 53.4 um
-(node Y) square, 8.70 pF and 4.29 pF each (an ac run of the capacitor alone, typical model). The input gates of the next
-cells, the drains on the node and the estimated route (150 um a side, 310 fF) come on top. The
-sides were trimmed until f-3dB read 4.84 MHz (narrow) and 4.87 MHz (wide) in the ac bench at tt.
-The four caps take about 17,300 um2 of MIM.
+The cells run at G = 203 uS (cell_dc at tt). The MIM sides are 74.1 um (node X) and 53.4 um
+(node Y) square, about 8.2 pF and 4.29 pF each (the 76.1 um side measured 8.70 pF in an ac run of
+the capacitor alone, typical model). The input gates of the next cells, the drains on the node, the
+extracted cells' own wiring (about 55 fF on each output) and the estimated route (150 um a side,
+310 fF) come on top. C2 stays at its first size, and C1 was trimmed so that mean -+ 3 sigma of the
+cutoff at slow_hot and fast_cold leaves equal margins to the window (see "Cutoff over mismatch").
+f-3dB then reads 4.95 MHz (narrow) and 4.96 MHz (wide) in the ac bench at tt. The four caps take
+about 16,700 um2 of MIM.
 
 Transconductor (gm_cell)
 ------------------------
@@ -106,58 +110,65 @@ Device            W / L (um)              Reason
 units U0 to U2    3.7 / 1.5               W/L 2.47, Ispec 1.95 uA. 5.6 um2 of gate, L over 1 um
 pass switch       3 / 0.13 (PMOS)         2.7 kohm at slow_hot with the input 60 mV under VCM
 pull-down         0.5 / 0.13              off in narrow mode, holds the gate in wide mode
-tail sink         48 / 2, 8 fingers       W/L 24: VDSsat under 0.1 V up to 73 uA
-tail diode        12 / 2, 2 fingers       1:4 of the sink, fed 6.25 or 14.4 uA by the bias bank
+tail sink         192 / 8, 24 fingers     W/L 24 for VDSsat under 0.1 V; area for the cutoff's matching
+tail diode        96 / 8, 12 fingers      1:2 of the sink, fed 12.5 or 27.5 uA by the bias bank
 loads             28 / 1, 4 fingers       IC 2.6 (narrow) and 5.4 (wide)
 CMFB diode        14 / 1, 2 fingers       K = 2 to each load
 sense diode       14 / 1, 2 fingers       equal VDS on both halves of the DDA
-DDA pair          1.6 / 2                 IC 11 at 7 uA, for the pair's VDS at slow_hot
+DDA pair          1.6 / 2, 2 fingers      IC 11 at 7 uA, for the pair's VDS at slow_hot
 CMFB tails        12 / 2, 4 fingers       Itail/4 each, so the K = 2 loads carry Itail/2
 CMFB tail diode   6 / 2, 2 fingers        1:2 of each CMFB tail
 ================  ======================  ==========================================================
 
-The bias bank sends 25 uA of tail in narrow mode and 57.5 uA in wide mode (bank shares times the
-cell's 1:4 mirror). The sink's drain sits about 0.2 V above its diode's, and the model's output
-conductance makes the tail 27.6 uA (narrow) and 56.7 uA (wide) at tt. At those currents the cell_dc
-bench reads:
+The bias bank sends 25 uA of tail in narrow mode and 55 uA in wide mode (bank shares times the
+cell's 1:2 mirror). The sink's drain sits above its diode's, and the model's output conductance at
+this low current density makes the tail 27.1 uA (narrow) and 55.2 uA (wide) at tt. The cell_dc
+bench reads the tail from a copy of the sink biased at the cell's own itail and tail voltages,
+because the devices of the extracted cell can't be probed. At those currents it reads:
 
 =====================================  ===========  ===========
 Figure (cell_dc, tt)                   Narrow       Wide
 =====================================  ===========  ===========
-Tail current (simulated)               27.6 uA      56.7 uA
-Gm at Vid = 0                          205.4 uS     206.8 uS
-IC that Gm implies (n = 1.22)          2.40         14.5
-IC of the EKV fit to the whole curve   2.28         14.3
-EKV fit error (of the tail current)    1.8 %        0.24 %
-Linear range (Gm down 10 %)            57 mV        130 mV
-Chord Iod/Vid over Gm                  0.963 at     0.972 at
+Tail current (simulated)               27.1 uA      55.2 uA
+Gm at Vid = 0                          203.0 uS     203.7 uS
+IC that Gm implies (n = 1.22)          2.36         14.1
+IC of the EKV fit to the whole curve   2.27         14.0
+EKV fit error (of the tail current)    1.2 %        0.16 %
+Linear range (Gm down 10 %)            57 mV        127 mV
+Chord Iod/Vid over Gm                  0.962 at     0.970 at
                                        60 mV        120 mV
 =====================================  ===========  ===========
 
-The linear range is 2.27 times wider in wide mode at the same Gm, which is the technique working.
+The linear range is 2.25 times wider in wide mode at the same Gm, which is the technique working.
 The EKV relations would give equal Gm at IC 2 and IC 12 with twice the tail. The kit's model loses
-about 7 % of gm to mobility reduction near IC 12, so the wide tail is 2.3 times the narrow one and
-the wide-mode IC lands at 14.5.
+about 7 % of gm to mobility reduction near IC 12, so the bank sends 2.2 times the narrow tail in wide
+mode (44 fingers against 20). The sink's output conductance adds 8 % to the narrow tail and almost
+nothing to the wide one, so the simulated ratio is 2.04, and the two modes' Gm agree within 0.4 %.
+The wide-mode IC lands at 14.1.
 
 The CMFB loop crosses unity where the DDA's gm, scaled by K and by the two cells on the node, meets
-the node capacitance: 2.3 to 6.8 MHz at tt. The cmfb bench reads 85 to 87 degrees of margin there,
-so the load-gate pole sits well above the crossing.
+the node capacitance. The cmfb bench reads 82 to 85 degrees of margin at tt (79.8 least, at
+fast_cold), so the load-gate pole sits well above the crossing.
 
 Bias block (bias)
 -----------------
 
-The bench's 10 uA enters a cascoded NMOS diode pair (W/L 8/2 each, IC 1.6), and a cascoded NMOS copy
-of it feeds the PMOS bank's diode. Every bank output is one PMOS mirror device (L = 2 um) under one
-cascode (L = 1 um), in fingers of 0.7 um, 0.625 uA each (IC 9). Per cell the bank gives a tail share
-of 10 fingers and an extra share of 13, a CMFB share of 5 and an extra of 7. NMOS switches on
-``mode`` and ``moden`` steer each extra share into the cell or into VSS, so the bank's currents never
-change. The follower's 10 uA comes from 16 fingers.
+The bench's 10 uA enters an NMOS diode (MN0, 34/17 um) under a cascode diode (MN0C, 8/2 um), and a
+cascoded copy of it (MN1, MN1C) feeds the PMOS bank's diode. MN0 and MN1 are long because every
+cell's tail follows their match (see below), and their W/L of 2 keeps the diode's VGS above its
+VDSsat at fast_hot. Every bank output is one PMOS mirror device under one cascode, in fingers of
+1.96/5.6 um (mirror) and 1.96/2.8 um (cascode), 0.625 uA each (IC 9). Per cell the bank gives a
+tail share of 20 fingers and an extra share of 24, a CMFB share of 5 and an extra of 6, so the tail
+is four times the CMFB share in both modes and the CMFB loop balances with the nodes at VCM. NMOS
+switches on ``mode`` and ``moden`` steer each extra share into the cell or into VSS, so the bank's
+currents never change. The follower's 10 uA comes from 16 fingers.
 
-The bank diode is plain, and the cascode gate comes from a W/L 1/6 PMOS diode at 2.5 uA. This puts
-the outputs' mirror devices at about 0.4 V of VSD, where they copy the diode within 2 % (a one-off
-run of the bank with its outputs held, tt). A low-voltage cascode on the diode would remove those 2 %,
-but at fast_hot the bank runs near weak inversion and its diode's VSG (0.37 V in the same kind of
-run at ff, 85 C) can't hold two devices in saturation (see the failure notes).
+The bank diode is plain, and the cascode gate comes from a W/L 1/6 PMOS diode fed 2.5 uA by MN2
+(8.5/17 um, MN0's length). This puts the outputs' mirror devices at about 0.4 V of VSD. A
+low-voltage cascode on the diode was tried in the first filter, but at fast_hot the bank runs near
+weak inversion and its diode's VSG can't hold two devices in saturation (see the failure notes).
+At slow_cold the bank's mirrors and cascodes have the least saturation margin of the filter,
+56 mV (headroom bench).
 
 VCM is an rppd divider of 35 and 85 kohm (0.708 VDD, 10 uA) with 2 pF of MIM decoupling. Two
 inverters of minimum-length devices buffer MODE into ``mode`` and ``moden``.
@@ -166,12 +177,131 @@ Output buffer (sf_buf)
 ----------------------
 
 Two NMOS followers (W/L 8/0.5) each carry 30 uA from a 3:1 sink mirror of the bias bank's 10 uA.
-Their outputs settle at 0.44 V (narrow) and 0.45 V (wide) in the start-up bench at tt, and the
-passband gain of the whole filter is -2.2 dB (ac bench).
+The passband gain of the whole filter is -2.2 dB at tt (ac bench).
 
 Power
 -----
 
-The power bench reads 0.64 mW in wide mode at tt (limit 0.9 mW): 4 x 58 uA of tail, 4 x 29 uA of
-CMFB, 4 x 22 uA of cell diodes, 60 uA of followers and about 45 uA of reference, divider and bank
-diodes.
+The power bench reads 0.68 mW in wide mode at tt (limit 0.9 mW): 4 x 55 uA of tail, 4 x 27.5 uA
+of CMFB, 4 x 34 uA of cell diodes (the tail diode of the 1:2 mirror carries half the tail),
+60 uA of followers and about 45 uA of reference, divider and bank diodes.
+
+Cutoff over mismatch
+--------------------
+
+The cutoff follows Gm2, Gm3 and Gm4 but not Gm1, about +0.6 % per % of tail current in Gm2 and Gm3
+and -0.6 % in Gm4, so independent errors of the cells add rather than average, while an error common
+to every cell (the IREF copy, the bank diode) moves it less. The first filter read a narrow-mode
+sigma of 1.7 % at slow_hot in 30 samples, and its three-sigma span was wider than the window.
+
+We measured where that variance comes from with ``make variance-split``: for each group of devices,
+``records/variance_split.py`` sets ``mm_ok=0`` on every other MOS of the schematic netlists and runs
+``signoff sim signoff/biquad.toml ac --samples 100 --schematic``, so only that group keeps its
+mismatch draw. The share is the group's sigma squared over the sigma with every device drawing. The
+first filter's figures come from the same script run in a checkout of that design; the shares add to
+a little over 100 % because each group's sigma is itself an estimate from 100 samples.
+
+=============================  ==================  ==================  ==================
+Group (fast_cold)              First filter,       Now, narrow         Now, wide
+                               narrow
+=============================  ==================  ==================  ==================
+every device                   2.26 % (100 %)      0.46 % (100 %)      0.37 % (100 %)
+tail diode MTD                 1.69 % (56 %)       0.31 % (45 %)       0.21 % (31 %)
+tail sink MT                   0.87 % (15 %)       0.22 % (23 %)       0.15 % (16 %)
+IREF copy and cascode bias     1.17 % (27 %)       0.17 % (13 %)       0.14 % (14 %)
+bank shares                    0.59 % (7 %)        0.15 % (10 %)       0.09 % (6 %)
+bank diode MP0                 0.29 % (2 %)        0.11 % (5 %)        0.09 % (6 %)
+input units                    0.08 %              0.07 % (2 %)        0.13 % (12 %)
+loads and CMFB amplifier       under 0.07 %        under 0.05 %        under 0.05 %
+=============================  ==================  ==================  ==================
+
+=============================  ==================  ==================  ==================
+Group (slow_hot)               First filter,       Now, narrow         Now, wide
+                               narrow
+=============================  ==================  ==================  ==================
+every device                   1.64 % (100 %)      0.34 % (100 %)      0.29 % (100 %)
+tail diode MTD                 1.20 % (54 %)       0.22 % (40 %)       0.14 % (23 %)
+tail sink MT                   0.63 % (15 %)       0.16 % (21 %)       0.10 % (12 %)
+IREF copy and cascode bias     0.83 % (26 %)       0.12 % (11 %)       0.10 % (11 %)
+bank shares                    0.48 % (9 %)        0.12 % (13 %)       0.08 % (7 %)
+bank diode MP0                 0.24 % (2 %)        0.09 % (7 %)        0.07 % (6 %)
+input units                    0.08 %              0.07 % (4 %)        0.13 % (21 %)
+loads and CMFB amplifier       under 0.07 %        under 0.05 %        0.07 % (6 %)
+=============================  ==================  ==================  ==================
+
+The plan's estimate for slow_hot in narrow mode (MTD 50 %, IREF copy 27 %, MT 12 %, PMOS shares 8 %,
+bank diode 2 %) holds. Headroom pins each device's inversion level, so the tail path was sized by
+area, at fast_cold in narrow mode, where the tail sink runs at the highest gm/Id:
+
+- the cell mirror went from 1:4 to 1:2, which gives the diode half the sink's area instead of a
+  quarter, and both went to L = 8 um at the same W/L (MTD 96/8, MT 192/8, 2,304 um2 of gate a cell);
+- the IREF pair went to 34/17 um (578 um2 each), with MN2 at the same length;
+- the bank's fingers went to 1.96/5.6 um (eight times the area, same W/L), its cascodes to
+  1.96/2.8 um, and the tail shares doubled with the 1:2 mirror.
+
+That is about 13,000 um2 of gate in the tail path's mirrors, more than the plan's 5,000 um2, because the plan's split
+left 0.8 % at fast_cold against the 0.7 % row and 30 samples can read a sigma 20 % high. The failure
+notes keep the three attempts. The bias lines now carry more gate capacitance, and start-up takes
+1.8 us at slow_hot against the 10 us row.
+
+C1 was then set so that mean - 3 sigma at slow_hot and mean + 3 sigma at fast_cold leave the same
+margin to the window, on the extracted cell. The project's rows in ``signoff/biquad.toml`` hold both
+the window at mean -+ 3 sigma and sigma over mean at most 0.7 % in each mode, with 30 fixed-seed
+samples at slow_hot and fast_cold, and offset rows add 30 samples at slow_cold and fast_hot.
+
+================================  ============  ============  ============  ============
+Cutoff sigma over mean            slow_hot      slow_hot      fast_cold     fast_cold
+                                  narrow        wide          narrow        wide
+================================  ============  ============  ============  ============
+first filter, 30 samples          1.68 %        1.29 %        2.34 %        1.79 %
+first filter, 300 samples         1.64 %        1.16 %        2.26 %        1.64 %
+now, 30 samples (CI rows)         0.28 %        0.23 %        0.37 %        0.29 %
+now, 300 samples                  0.33 %        0.27 %        0.44 %        0.34 %
+================================  ============  ============  ============  ============
+
+The first filter's figures are sigma over the nominal cutoff from ``signoff sim signoff/biquad.toml
+ac --samples 30`` and ``--samples 300`` on its schematic netlists, and its 300 samples at slow_hot
+reached down to 3.41 MHz and at fast_cold up to 7.02 MHz. The present figures are on the extracted
+gm_cell: the 30-sample ones from the CI rows, and the 300-sample ones from ``make cutoff-samples``.
+That record gives a mean of 3.706 MHz (narrow) and 3.696 MHz (wide) at slow_hot and 6.555 and
+6.566 MHz at fast_cold, and mean -+ 3 sigma from 3.666 to 6.642 MHz, which leaves 4.7 % to 3.5 MHz
+and 5.1 % to 7.0 MHz. The 30-sample set reads a little low against the 300, as the rows allow for.
+
+Drawn cell (gm_cell)
+--------------------
+
+``layout/gm_cell.py`` places the kit's PCells, one instance per finger, in bands of one device type.
+The NMOS bands sit in one ptap ring with a tie bar under every band, so no N+ point is farther than
+6.0 um from a tie (``layout/rules.py``), and the PMOS bands sit above in one NWell with its own ntap
+ring. Every row ends in dummies tied to its supply.
+
+==================  =========================================================================
+Group               Arrangement, left to right
+==================  =========================================================================
+input units         x U2P U1N U0P U0N U2N U1P x: U0 at the centre, the switched units about it
+loads               x LP LN LP LN LN LP LN LP x
+CMFB diodes         x CP CS CS CP x, between the two pass switches
+tail                four equal rows of x T D T T D T T D T x (24 sink and 12 diode fingers)
+DDA pairs           x A1 A2 A2 A1 B1 B2 B2 B1 x, each pair common-centroid
+CMFB tails          x TA TB TA TB CD CD TB TA TB TA x
+==================  =========================================================================
+
+Source, drain and gate straps run in Metal1 down or up to horizontal Metal2 tracks, and vertical
+Metal3 columns outside the rings join the tracks of each net. outp, inp and gsp have their columns on
+the left and outn, inn and gsn on the right, and the other nets have one on each side, so the two
+halves see the same neighbours. No line is wide, so the wide-metal spacing rules find nothing to
+measure. The cell is 122 x 105 um.
+
+``signoff run signoff/gm_cell.toml`` passes the kit's DRC and Magic/Netgen LVS (23 devices, the 18
+dummies dropped as shorted) and extracts capacitance only. The extraction puts about 55 fF on each
+output, 140 fF on the tail node and 390 fF on itail. Every extracted device carries
+``pre_layout=0``, so the kit's model drops its pre-layout allowance for gate overlap and the overlap
+is not counted twice. The filter configuration simulates this extracted netlist in every bench and
+keeps every wire load of ``netlist/biquad.spice``, all of which stand for route between blocks.
+
+The cell's own CMFB row loads each output with its own half of node Y: a cap_cmim of half C2's area,
+155 fF of route, the input gates of one more gm_cell for half of the cells' gates on the node, and
+the follower whole (it can't be halved, and it adds about 5 fF, 0.2 % of the node). It reads 79.7
+degrees at tt and 77.4 degrees least, at fast_cold. The filter's own cmfb row on ``biquad_core``,
+79.8 degrees least, stays the governing one.
+

@@ -84,7 +84,7 @@ def main(argv=None):
     root = Path(__file__).resolve().parents[1]
     try:
         total = run(root, args.work.resolve(), "all", None, args.corner, args.samples)
-        print(f"{args.corner}, {args.samples} samples, schematic; sigma/mean (%) and share of the variance")
+        print(f"{args.corner}, {args.samples} samples, schematic; sigma over the nominal cutoff (%) and share of the variance")
         print(f"{'group':30s} {'narrow':>16s} {'wide':>16s}")
         rows = [("all devices", total)]
         for name, pattern in GROUPS.items():

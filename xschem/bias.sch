@@ -10,7 +10,7 @@ about 0.4 V of VSD at every corner} -760 -480 0 1 0.2 0.2 {}
 T {2.5 uA for the cascode bias, at MN0's L} -760 -125 0 1 0.2 0.2 {}
 T {cascode diode, so MN1
 sees MN0's VDS} -310 -215 0 1 0.2 0.2 {}
-T {IREF diode, 10 uA at IC 3.6; 578 um2, since
+T {IREF diode, 10 uA; 578 um2, since
 its copy sets every cell's tail; W/L 2
 keeps its VGS over VDSsat at fast_hot} -260 -70 0 1 0.2 0.2 {}
 T {cascode, as MN0C} 310 -215 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ gigue-biquad is a fully differential second-order gm-C low-pass channel filter w
 for the low-IF receiver of an IHP SG13G2 radio SoC. It runs from one 1.2 V supply on the kit's
 sg13_lv devices. A MODE pin changes the inversion coefficient of every transconductor's input pair:
 narrow mode runs three unit pairs per side in moderate inversion (IC about 2) for low noise, and wide
-mode runs one unit at 2.3 times the tail current in strong inversion (IC about 14) for more than
+mode runs one unit at 2.2 times the tail current in strong inversion (IC about 14) for more than
 twice the linear range at the same Gm, so one cutoff serves an 80 mVppd and a 160 mVppd input.
 
 ```
@@ -28,51 +28,79 @@ diode-connected. `bias` turns the 10 uA reference into the cells' tail and CMFB 
 | OUTP, OUTN | out | to 1 pF per side |
 | IREF | in | 10 uA into the pin, flat over temperature |
 | MODE | in | 0 narrow, 1 wide, CMOS levels |
-| VCM | out | common-mode reference for the previous stage, no load current |
+| VCM | out | common-mode reference for the previous stage, no load current: 0.708 VDD from an rppd divider, 24.5 kohm source impedance falling past 2.3 MHz (2 pF of MIM), 0.71 of any supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench, tt) |
+
+One gm_cell is drawn (layout/gm_cell.py, 122 x 105 um), and every bench of the filter simulates its
+extracted netlist. The bias block and the follower are simulated from their schematics. Each figure
+below says which.
+
+![gm_cell layout](doc/gm_cell.png)
 
 ## Results
 
-All figures are from the schematic netlists (xschem leaves, hand-written top level, estimated wire
-loads), simulated by `signoff run signoff/biquad.toml` with the kit's models. The tt column is at
-1.2 V and 27 C (noise at 85 C). The worst column is over the five locked corners (tt, ss at 1.14 V
-and ff at 1.26 V, each at -20 and 85 C, with passives moved with the process).
+The figures come from `signoff run signoff/biquad.toml` with the kit's models: the extracted gm_cell
+(Magic, capacitance only), the bias and sf_buf schematics with junction areas, and the estimated wire
+loads of netlist/biquad.spice between the blocks. The tt columns are at 1.2 V and 27 C (noise at
+85 C). The worst column is over the five locked corners (tt, ss at 1.14 V and ff at 1.26 V, each at
+-20 and 85 C, with passives moved with the process). Rows without samples are at the nominal
+device parameters.
 
 | Row | Narrow, tt | Wide, tt | Worst over corners | Limit |
 |---|---|---|---|---|
-| Cutoff (MHz) | 4.84 | 4.87 | 3.58 (slow_hot), 6.53 (fast_cold) | 3.5 to 7.0 |
-| HD3 at 1 MHz, full scale (dBc) | -48.8 | -51.0 | -45.6 narrow, -48.0 wide (slow_cold) | at most -40 |
-| Dynamic range, 1 kHz to 5 MHz at 85 C (dB) | 47.7 | 52.1 | 46.8 narrow, 51.4 wide (ss) | at least 44 and 50 |
-| Output offset, 3 sigma of 30 samples (mV) | 11.8 | 14.7 | tt only | at most 30 |
-| CMFB phase margin, nodes X and Y (deg) | 86.3, 84.9 | 86.7, 85.5 | 82.7 (fast_cold) | at least 55 |
-| Start-up settling (us) | 0.19 | 0.17 | 0.32 (slow_hot) | at most 10 |
-| Passband gain at 1 MHz (dB) | -2.26 | -2.35 | -2.60 (slow_hot) | -6 to 1 |
-| Selectivity, 1 MHz over 25 MHz (dB) | 28.8 | 28.2 | tt only | at least 20 |
-| Supply power (mW) | | 0.64 | tt only | at most 0.9 |
-| Saturation margin, full-scale DC (mV) | | 93 | 50.5 (slow_cold), 48.7 (slow_hot) | at least 0 |
+| Cutoff (MHz) | 4.95 | 4.96 | 3.70 (slow_hot), 6.57 (fast_cold) | 3.5 to 7.0 |
+| HD3 at 1 MHz, full scale (dBc) | -48.6 | -50.6 | -45.8 narrow, -47.9 wide (slow_cold) | at most -40 |
+| Dynamic range, 1 kHz to 5 MHz at 85 C (dB) | 47.7 | 52.1 | 47.0 narrow, 51.5 wide (ss) | at least 44 and 50 |
+| CMFB phase margin, nodes X and Y (deg) | 83.8, 82.2 | 84.7, 83.2 | 79.8 (fast_cold, node Y, narrow) | at least 55 |
+| Start-up settling (us) | 1.56 | 1.64 | 1.82 (slow_hot) | at most 10 |
+| Passband gain at 1 MHz (dB) | -2.25 | -2.29 | -2.50 (slow_hot) | -6 to 1 |
+| Selectivity, 1 MHz over 25 MHz (dB) | 29.0 | 28.6 | tt only | at least 20 |
+| Supply power (mW) | | 0.68 | tt only | at most 0.9 |
+| Saturation margin, full-scale DC, wide (mV) | | 76.5 | 56.3 (slow_cold), 37.3 (fast_hot) | at least 0 |
 | Model HD3 error (dB) | | | not built | within 2 |
 
-One cell (cell_dc bench, tt): Gm 205 uS in narrow and 207 uS in wide mode, IC 2.4 and 14.5, linear
-range 57 and 130 mV (2.27 times). The last `signoff run` ended in SIGNOFF OPEN: every row is met at
-every corner on the schematic except the model row, whose bench is not built. The planted fault
-(unit switches on the wrong mode polarity) is caught by cutoff_wide.
+Rows sampled over mismatch (30 fixed-seed samples each, extracted gm_cell):
+
+| Row | Corners | Narrow | Wide | Limit |
+|---|---|---|---|---|
+| Cutoff, mean - 3 sigma and mean + 3 sigma (MHz) | slow_hot, fast_cold | 3.674, 6.625 | 3.669, 6.620 | 3.5 to 7.0 |
+| Cutoff sigma over mean (%) | slow_hot, fast_cold | 0.28, 0.37 | 0.23, 0.29 | at most 0.7 |
+| Output offset, mean +- 3 sigma, largest magnitude (mV) | tt, slow_cold, fast_hot | 9.1 | 11.9 | at most 30 |
+
+A 300-sample run of the cutoff (`make cutoff-samples`, outside CI, extracted gm_cell) gives a mean of
+3.706 and 3.696 MHz with sigma over mean of 0.33 and 0.27 % at slow_hot, and 6.555 and 6.566 MHz with
+0.44 and 0.34 % at fast_cold (narrow and wide). The crossings of process, supply, temperature and
+passives that the locked corners leave out are recorded in doc/crossings.rst, all met.
+
+One cell (cell_dc bench, tt, extracted): Gm 203 uS in narrow and 204 uS in wide mode, IC 2.4 and
+14.1, linear range 57 and 127 mV (2.25 times). The drawn cell alone (`signoff run
+signoff/gm_cell.toml`) passes DRC, LVS and its CMFB row, 77.4 degrees least at fast_cold with each
+output carrying half of node Y, and ends in SIGNOFF PASS. The filter's last `signoff run` ended in
+SIGNOFF OPEN: every row is met at every corner except the model row, whose bench is not built. The
+planted faults are caught: the unit switches on the wrong mode polarity by cutoff_wide, and the band
+tie bars drawn without diffusion by the project's LU.b measure.
 
 Only SIGNOFF PASS is signed off. What is still open stands in `signoff/pending`, which CI prints:
-the model, the replica servo, the drawn gm_cell, two more planted faults, the corner crossings and
-the datasheet.
+the model with its row and its planted fault, and the datasheet.
 
 ## Commands
 
 ```
 make sim      # the filter at tt: cutoff, HD3 and passband gain in both modes
-make check    # everything CI runs: netlists, pytest, signoff run
+make check    # everything CI runs: netlists, GDS, rule script, pytest, both signoff runs
 ```
 
 Both install the Python packages of requirements.txt with pip first. `.ci/run` runs `make check`,
-prints the open items and its own run time. `make ekv` repeats the device extraction of
-doc/sizing.rst.
+prints the open items and its own run time. Runs outside CI, each recorded in doc/:
 
-CI time, clean-clone runs of `.ci/run` on 8 cores: 93 to 102 s over four runs (about 45 s of each
-is the signoff run and 42 to 52 s pytest).
+| Target | Record |
+|---|---|
+| `make crossings` | doc/crossings.rst |
+| `make cutoff-samples` | the 300-sample cutoff record, here and in doc/sizing.rst |
+| `make variance-split` | the cutoff's mismatch variance by device group, doc/sizing.rst |
+| `make ekv` | the device parameters of doc/sizing.rst |
+| `make layout-plot` | doc/gm_cell.png from the GDS |
+
+CI_TIME_PLACEHOLDER
 
 ## Tools
 
@@ -81,8 +109,10 @@ is the signoff run and 42 to 52 s pytest).
 | signoff | the project's sign-off command (required); it runs every bench at every corner and judges each row |
 | ngspice 45 | all simulation, with the kit's PSP models through OSDI |
 | xschem | netlists the leaf schematics (`make netlist`) |
+| KLayout 0.30 (Python module `klayout`) | draws gm_cell from the kit's PCells, the rule script, the layout plot; signoff runs the kit's DRC with it |
+| Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit | at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
-| Python 3 with numpy, scipy, matplotlib, pytest | measurement scripts and their tests |
+| Python 3 with numpy, scipy, matplotlib, pytest, klayout | measurement and layout scripts and their tests |
 | GNU make | the build |
 
 ## Layout of the repository
@@ -91,8 +121,10 @@ is the signoff run and 42 to 52 s pytest).
 |---|---|
 | xschem/ | leaf schematics gm_cell, bias and sf_buf, drawn in xschem |
 | netlist/ | `biquad.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad`, wire loads) |
-| benches/ | ngspice testbenches, one per bench of signoff/biquad.toml |
+| layout/ | `gm_cell.py`, which draws the cell; `rules.py`, the project's LU.b and wide-metal spacing measure; `plot.py` |
+| benches/ | ngspice testbenches, one per bench of the signoff configurations |
 | measure/ | Python scripts that turn a bench's records into figures |
 | tests/ | pytest tests of the scripts, their cases, and the planted fault patches |
-| signoff/ | the configuration, the locked limits (an equal copy) and the open items |
-| doc/ | sizing, design review and design failure notes |
+| signoff/ | the two configurations (the filter, the drawn cell), their locked limits (equal copies) and the open items |
+| records/ | configurations and scripts for the runs outside CI |
+| doc/ | sizing, design review, crossings and design failure notes, the layout plot |
