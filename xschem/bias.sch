@@ -12,12 +12,12 @@ T {cascode diode, so MN1
 sees MN0's VDS} -310 -215 0 1 0.2 0.2 {}
 T {IREF diode, 10 uA; 578 um2, since
 its copy sets every cell's tail; W/L 2
-keeps its VGS over VDSsat at fast_hot} -260 -70 0 1 0.2 0.2 {}
+keeps its VGS over VDSsat at fast_hot} -270 -95 0 1 0.2 0.2 {}
 T {cascode, as MN0C} 310 -215 0 0 0.2 0.2 {}
 T {copies IREF into the PMOS bank, as MN0} 260 -75 0 0 0.2 0.2 {}
 T {bank diode, 0.625 uA per 1.96/5.6 um finger (IC 9);
 fingers at 8 times the first area for the cutoff's
-matching; the outputs sit near 0.4 V of VSD} 140 -490 0 1 0.2 0.2 {}
+matching; the outputs sit near 0.4 V of VSD} 120 -490 0 1 0.2 0.2 {}
 T {tail share, 12.5 uA,
 x2 in the cell's sink} 660 -480 0 0 0.2 0.2 {}
 T {cascode, the mirror's fingers

@@ -27,7 +27,7 @@ T {pass switch, side n} 1140 95 0 0 0.2 0.2 {}
 T {pull-down, side n} 1140 225 0 0 0.2 0.2 {}
 T {tail sink, W/L 24 for VDSsat under 0.1 V
 at slow_hot; 1536 um2 of gate, because the
-cutoff follows this mirror's matching} 580 320 0 1 0.2 0.2 {}
+cutoff follows this mirror's matching} 560 320 0 1 0.2 0.2 {}
 T {tail diode, 1:2 of MT (8 um fingers);
 1:2 rather than 1:4 halves its share
 of the cutoff's mismatch variance} 900 330 0 0 0.2 0.2 {}
