@@ -100,7 +100,7 @@ prints the open items and its own run time. Runs outside CI, each recorded in do
 | `make ekv` | the device parameters of doc/sizing.rst |
 | `make layout-plot` | doc/gm_cell.png from the GDS |
 
-CI_TIME_PLACEHOLDER
+CI time, clean-clone run of `.ci/run` on 8 cores: 293 s (2026-12-25, with the extracted gm_cell in every filter bench).
 
 ## Tools
 
