@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := gm_cell bias sf_buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist deps gds rules
-all: netlist gds
+.PHONY: all netlist deps gds rules model
+all: netlist gds model
 
 # Python packages of the measurement scripts and tests
 deps: build/deps.stamp
@@ -28,6 +28,14 @@ build/netlist/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 netlist: $(NETLISTS)
+
+# Verilog-A model, compiled by OpenVAF for ngspice's OSDI
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model: $(MODELS)
 
 # drawn gm_cell, written by its KLayout script at build time
 gds: build/gds/gm_cell.gds
@@ -49,7 +57,7 @@ sim: deps netlist
 test: deps netlist
 	python3 -m pytest -q tests
 
-check: deps netlist gds rules test
+check: deps netlist gds model rules test
 	signoff run signoff/gm_cell.toml
 	signoff run signoff/biquad.toml
 
@@ -61,6 +69,19 @@ crossings: deps netlist gds
 cutoff-samples: deps netlist gds
 	@mkdir -p build/records
 	for corner in slow_hot fast_cold; do signoff sim signoff/biquad.toml ac --corner $$corner --samples 300; done | tee build/records/cutoff_300.txt
+
+# model sweeps with transistor points at tt and at the corner of the worst HD3, gathered for the datasheet
+.PHONY: model-records
+RECORD_CORNERS := tt slow_cold
+model-records: deps netlist gds model
+	@mkdir -p build/records
+	for corner in $(RECORD_CORNERS); do \
+	  signoff sim records/model.toml records --corner $$corner; \
+	  cp build/signoff/model.sim.records/spec/records/$$corner/hd3_sweep.csv build/records/hd3_sweep_$$corner.csv; \
+	  cp build/signoff/model.sim.records/spec/records/$$corner/im3.csv build/records/im3_$$corner.csv; \
+	done | tee build/records/model_records.txt
+	awk 'FNR > 1 || NR == 1' $(RECORD_CORNERS:%=build/records/hd3_sweep_%.csv) > build/records/hd3_sweep.csv
+	awk 'FNR > 1 || NR == 1' $(RECORD_CORNERS:%=build/records/im3_%.csv) > build/records/im3.csv
 
 layout-plot: gds
 	python3 layout/plot.py build/gds/gm_cell.gds doc/gm_cell.png

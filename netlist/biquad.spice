@@ -1,5 +1,10 @@
 * gigue-biquad top levels: biquad_core with every CMFB loop open at its cmfb/pgate pair, and biquad
 
+* integrating cap sides, global so that the model filter uses the same: C1 = 2 C2 for Q = 0.707,
+* C1 trimmed so that mean -+ 3 sigma of the cutoff at slow_hot and fast_cold leave equal margins
+* to the window, wire and device loads counted
+.param c1side=74.1u c2side=53.4u
+
 * estimated route load: 10 fF a net and 2 fF per um of expected route
 .subckt wire_load a vss route=50
 XC a vss cparasitic c={10f + 2f*route}
@@ -7,11 +12,6 @@ XC a vss cparasitic c={10f + 2f*route}
 
 .subckt biquad_core VDD VSS INP INN OUTP OUTN IREF MODE VCM
 + cmfb1 pgate1 cmfb2 pgate2 cmfb3 pgate3 cmfb4 pgate4
-
-* integrating caps, one grounded cap_cmim per side
-* C1 = 2 C2 for Q = 0.707; C1 trimmed so that mean -+ 3 sigma of the cutoff at slow_hot and fast_cold
-* leave equal margins to the window, wire and device loads counted
-.param c1side=74.1u c2side=53.4u
 
 * bias, mode buffers and VCM
 xbias VDD VSS IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias
@@ -24,6 +24,7 @@ xgm2 VDD VSS yn yp xp xn VCM itail2 icm2 mode_buf moden_buf cmfb2 pgate2 gm_cell
 xgm3 VDD VSS xp xn yp yn VCM itail3 icm3 mode_buf moden_buf cmfb3 pgate3 gm_cell
 xgm4 VDD VSS yn yp yp yn VCM itail4 icm4 mode_buf moden_buf cmfb4 pgate4 gm_cell
 
+* integrating caps, one grounded cap_cmim per side
 xc1p xp VSS cap_cmim w={c1side} l={c1side} m=1
 xc1n xn VSS cap_cmim w={c1side} l={c1side} m=1
 xc2p yp VSS cap_cmim w={c2side} l={c2side} m=1

@@ -69,3 +69,22 @@ PYTHON
   differences layout/gm_cell.py
 } > "$root/tests/faults/band_ties_missing.patch"
 (cd "$root" && patch -p1 --dry-run -s < tests/faults/band_ties_missing.patch)
+
+# the tail sink typed with its diode's size: the schematic's MT and three of the six sink fingers in each tail row
+fresh xschem/gm_cell.sch layout/gm_cell.py
+sheet="$work/b/xschem/gm_cell.sch"
+sink='name=MT l=8u w=192u ng=24 '
+[ "$(grep -cF "$sink" "$sheet")" -eq 1 ] || { echo "expected one MT of 24 fingers in gm_cell.sch" >&2; exit 1; }
+sed -i "s/name=MT l=8u w=192u ng=24 /name=MT l=8u w=96u ng=12 /" "$sheet"
+pattern='"x T D T T D T T D T x"'
+[ "$(grep -cF "$pattern" "$work/b/layout/gm_cell.py")" -eq 1 ] || { echo "expected one tail row pattern in layout/gm_cell.py" >&2; exit 1; }
+sed -i "s/$pattern/\"x T D x T D x T D x x\"/" "$work/b/layout/gm_cell.py"
+{
+  printf 'Deliberate test bug: the tail sink MT of gm_cell is typed with its diode MTD size, 12 fingers\n'
+  printf 'of 8 um by 8 um where it needs 24, in the schematic and in the layout script (three of the six\n'
+  printf 'sink fingers of each tail row become dummies). The mirror is then 1:1, so the tail current\n'
+  printf 'halves in both modes, Gm and the fitted G1 of the model fall, and so does the cutoff.\n'
+  printf 'Written by tests/faults/make_patches.sh.\n\n'
+  differences xschem/gm_cell.sch layout/gm_cell.py
+} > "$root/tests/faults/tail_sink_halved.patch"
+(cd "$root" && patch -p1 --dry-run -s < tests/faults/tail_sink_halved.patch)
