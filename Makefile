@@ -94,3 +94,15 @@ ekv:
 .PHONY: variance-split
 variance-split: deps netlist
 	for corner in fast_cold slow_hot; do python3 records/variance_split.py --corner $$corner --samples 100; done | tee build/variance_split.txt
+
+# datasheet plots (doc/plots) and tables (doc/tables) from the last signoff run and build/records;
+# DATASHEET_SKIP=hd3 leaves out a plot whose record is not made yet
+.PHONY: datasheet offset-samples
+datasheet: deps
+	python3 records/datasheet.py --run build/signoff/biquad --records build/records --out doc $(DATASHEET_SKIP:%=--skip %)
+
+# offset over 300 mismatch samples at tt: the printed summary, and each sample's offset from the run folders
+offset-samples: deps netlist gds
+	@mkdir -p build/records
+	signoff sim signoff/biquad.toml offset --corner tt --samples 300 | tee build/records/offset_300.txt
+	python3 records/offset_samples.py build/signoff/biquad.sim.offset/spec/offset --corner tt --out build/records/offset_300.csv

@@ -15,6 +15,8 @@ VINN SINN VCM dc 0 ac 0.5 180
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * narrow mode
 alterparam wide=0
@@ -26,6 +28,7 @@ let edge = dc_gain_narrow_db - 3
 meas ac cutoff_narrow_hz when gain_db=edge fall=1
 let cutoff_narrow_mhz = cutoff_narrow_hz/1e6
 print cutoff_narrow_mhz
+wrdata ac_narrow.txt gain_db
 
 * wide mode
 alterparam wide=1
@@ -37,5 +40,6 @@ let edge = dc_gain_wide_db - 3
 meas ac cutoff_wide_hz when gain_db=edge fall=1
 let cutoff_wide_mhz = cutoff_wide_hz/1e6
 print cutoff_wide_mhz
+wrdata ac_wide.txt gain_db
 .endc
 .end

@@ -17,6 +17,8 @@ VREF SINN VCM 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * full scale 80 mVppd (narrow) and 160 mVppd (wide), as rms
 alterparam wide=0
@@ -26,6 +28,8 @@ setplot noise2
 let noise_narrow_uv = inoise_total*1e6
 let dr_narrow_db = 20*log10(0.08/(2*sqrt(2))/inoise_total)
 print noise_narrow_uv dr_narrow_db
+setplot noise1
+wrdata noise_narrow.txt inoise_spectrum
 
 alterparam wide=1
 reset
@@ -34,5 +38,7 @@ setplot noise4
 let noise_wide_uv = inoise_total*1e6
 let dr_wide_db = 20*log10(0.16/(2*sqrt(2))/inoise_total)
 print noise_wide_uv dr_wide_db
+setplot noise3
+wrdata noise_wide.txt inoise_spectrum
 .endc
 .end

@@ -56,7 +56,7 @@ device parameters.
 | Selectivity, 1 MHz over 25 MHz (dB) | 29.0 | 28.6 | tt only | at least 20 |
 | Supply power (mW) | | 0.68 | tt only | at most 0.9 |
 | Saturation margin, full-scale DC, wide (mV) | | 76.5 | 56.3 (slow_cold), 37.3 (fast_hot) | at least 0 |
-| Model HD3 error (dB) | | | not built | within 2 |
+| Model HD3 less transistor HD3, 1 MHz, full scale (dB) | | +0.70 (model -49.87, transistors -50.56) | tt only | within 2 |
 
 Rows sampled over mismatch (30 fixed-seed samples each, extracted gm_cell):
 
@@ -69,18 +69,32 @@ Rows sampled over mismatch (30 fixed-seed samples each, extracted gm_cell):
 A 300-sample run of the cutoff (`make cutoff-samples`, outside CI, extracted gm_cell) gives a mean of
 3.706 and 3.696 MHz with sigma over mean of 0.33 and 0.27 % at slow_hot, and 6.555 and 6.566 MHz with
 0.44 and 0.34 % at fast_cold (narrow and wide). The crossings of process, supply, temperature and
-passives that the locked corners leave out are recorded in doc/crossings.rst, all met.
+passives that the locked corners leave out are recorded in doc/crossings.rst, all met. A 300-sample
+run of the offset at tt (`make offset-samples`, extracted gm_cell) gives sigma 3.15 mV (narrow) and
+4.12 mV (wide), so mean -+ 3 sigma stays within 12.4 mV.
 
 One cell (cell_dc bench, tt, extracted): Gm 203 uS in narrow and 204 uS in wide mode, IC 2.4 and
 14.1, linear range 57 and 127 mV (2.25 times). The drawn cell alone (`signoff run
 signoff/gm_cell.toml`) passes DRC, LVS and its CMFB row, 77.4 degrees least at fast_cold with each
-output carrying half of node Y, and ends in SIGNOFF PASS. The filter's last `signoff run` ended in
-SIGNOFF OPEN: every row is met at every corner except the model row, whose bench is not built. The
-planted faults are caught: the unit switches on the wrong mode polarity by cutoff_wide, and the band
-tie bars drawn without diffusion by the project's LU.b measure.
+output carrying half of node Y, and ends in SIGNOFF PASS. The filter's last `signoff run` also ended
+in SIGNOFF PASS, with every row met at every corner, the model row among them. The planted faults are caught: the unit switches on the wrong mode polarity by
+cutoff_wide, the tail sink typed with its diode's size by cutoff_narrow (it also moves the model's
+fitted G1 from 203 to 128 uS in narrow mode at tt), and the band tie bars drawn without diffusion by
+the project's LU.b measure.
 
-Only SIGNOFF PASS is signed off. What is still open stands in `signoff/pending`, which CI prints:
-the model with its row and its planted fault, and the datasheet.
+Only SIGNOFF PASS is signed off. Anything still open would stand in `signoff/pending`, which CI
+prints. The user's view of the IP, with its curves, is doc/datasheet.rst.
+
+## Model
+
+model/ holds the Verilog-A model: each gm_cell gives G1 v - G3 v^3 with its output conductance and
+capacitances, and the follower a gain with a cubic term. The `model` bench fits them at each corner
+to sweeps of the extracted cell and the follower schematic and compares the model filter's HD3 with
+the transistor filter's in the same run. doc/model.rst gives the equations, the fit and the long
+records (HD3 against amplitude and frequency, two-tone IM3) made with `make model-records`.
+
+The IP holds no logic. MODE is a static pin buffered by an inverter chain in the bias block, so
+there is no RTL bench, reset test, digital flow or logic fault.
 
 ## Commands
 
@@ -99,6 +113,9 @@ prints the open items and its own run time. Runs outside CI, each recorded in do
 | `make variance-split` | the cutoff's mismatch variance by device group, doc/sizing.rst |
 | `make ekv` | the device parameters of doc/sizing.rst |
 | `make layout-plot` | doc/gm_cell.png from the GDS |
+| `make model-records` | the model's HD3 and IM3 sweeps with transistor points, doc/model.rst |
+| `make offset-samples` | the 300-sample offset record of the datasheet |
+| `make datasheet` | doc/plots and doc/tables from the last `signoff run` and the records above |
 
 CI time, clean-clone run of `.ci/run` on 8 cores: 293 s (2026-12-25, with the extracted gm_cell in every filter bench).
 
@@ -108,6 +125,7 @@ CI time, clean-clone run of `.ci/run` on 8 cores: 293 s (2026-12-25, with the ex
 |---|---|
 | signoff | the project's sign-off command (required); it runs every bench at every corner and judges each row |
 | ngspice 45 | all simulation, with the kit's PSP models through OSDI |
+| OpenVAF | compiles the Verilog-A model (`make model`) |
 | xschem | netlists the leaf schematics (`make netlist`) |
 | KLayout 0.30 (Python module `klayout`) | draws gm_cell from the kit's PCells, the rule script, the layout plot; signoff runs the kit's DRC with it |
 | Magic and Netgen | extraction and LVS, run by signoff |
@@ -121,10 +139,11 @@ CI time, clean-clone run of `.ci/run` on 8 cores: 293 s (2026-12-25, with the ex
 |---|---|
 | xschem/ | leaf schematics gm_cell, bias and sf_buf, drawn in xschem |
 | netlist/ | `biquad.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad`, wire loads) |
+| model/ | the Verilog-A modules and the model filter's netlist |
 | layout/ | `gm_cell.py`, which draws the cell; `rules.py`, the project's LU.b and wide-metal spacing measure; `plot.py` |
 | benches/ | ngspice testbenches, one per bench of the signoff configurations |
 | measure/ | Python scripts that turn a bench's records into figures |
 | tests/ | pytest tests of the scripts, their cases, and the planted fault patches |
 | signoff/ | the two configurations (the filter, the drawn cell), their locked limits (equal copies) and the open items |
 | records/ | configurations and scripts for the runs outside CI |
-| doc/ | sizing, design review, crossings and design failure notes, the layout plot |
+| doc/ | the datasheet with its plots and generated tables, sizing, model, design review, crossings and design failure notes, the layout plot |
