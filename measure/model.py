@@ -181,30 +181,30 @@ def main(argv):
     for mode in MODES:
         fitted[mode] = characterise(header, cells, folder, mode)
         values = fitted[mode]
-        print(f"g1_{mode}_us = {values['g1'] * 1e6:.6g}")
-        print(f"g3_{mode}_ua_per_v3 = {values['g3'] * 1e6:.6g}")
-        print(f"gout_{mode}_us = {values['gout'] * 1e6:.6g}")
-        print(f"cin_{mode}_ff = {values['cin'] * 1e15:.6g}")
-        print(f"cout_{mode}_ff = {values['cout'] * 1e15:.6g}")
+        print(f"model_g1_{mode}_us = {values['g1'] * 1e6:.6g}")
+        print(f"model_g3_{mode}_ua_per_v3 = {values['g3'] * 1e6:.6g}")
+        print(f"model_gout_{mode}_us = {values['gout'] * 1e6:.6g}")
+        print(f"model_cin_{mode}_ff = {values['cin'] * 1e15:.6g}")
+        print(f"model_cout_{mode}_ff = {values['cout'] * 1e15:.6g}")
     buffer = fitted["wide"]
-    print(f"follower_gain = {buffer['a1']:.6g}")
-    print(f"follower_a3_per_v2 = {buffer['a3']:.6g}")
-    print(f"follower_rout_kohm = {buffer['rout'] / 1e3:.6g}")
+    print(f"model_follower_gain = {buffer['a1']:.6g}")
+    print(f"model_follower_a3_per_v2 = {buffer['a3']:.6g}")
+    print(f"model_follower_rout_kohm = {buffer['rout'] / 1e3:.6g}")
 
     for mode in MODES:
         found = cutoffs(header, cells, folder, mode, fitted[mode])
-        print(f"cutoff_transistors_{mode}_mhz = {found['cutoff_transistors_mhz']:.6g}")
-        print(f"cutoff_model_{mode}_mhz = {found['cutoff_model_mhz']:.6g}")
+        print(f"transistors_cutoff_{mode}_mhz = {found['cutoff_transistors_mhz']:.6g}")
+        print(f"model_cutoff_{mode}_mhz = {found['cutoff_model_mhz']:.6g}")
 
     mode = "wide"
     records = tones(header, cells, folder, "hd3_wide", mode, fitted[mode], FULL_SCALE_PEAK[mode], arguments.freq)
     transistors = hd3_dbc(*records["transistors"], arguments.freq)
     model = hd3_dbc(*records["model"], arguments.freq)
-    print(f"hd3_transistors_wide_dbc = {transistors:.6g}")
-    print(f"hd3_model_wide_dbc = {model:.6g}")
+    print(f"transistors_hd3_wide_dbc = {transistors:.6g}")
+    print(f"model_hd3_wide_dbc = {model:.6g}")
     print(f"hd3_error_db = {model - transistors:.6g}")
-    print("every figure of this bench comes from the model's fit to this corner's cells, "
-          "and hd3_transistors from the transistor filter")
+    print("figures named model_ come from the Verilog-A model fitted to this corner's cells, those named "
+          "transistors from the transistor filter (extracted gm_cell), and hd3_error_db is the first less the second")
 
 
 if __name__ == "__main__":

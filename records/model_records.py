@@ -83,12 +83,12 @@ def main(argv):
                     table.writerow([mode, corner, source, f"{4000 * level * model.FULL_SCALE_PEAK[mode]:g}", f"{TONES[0]:g}", f"{TONES[1]:g}", f"{value:.4f}"])
 
     for mode in model.MODES:
-        print(f"g1_{mode}_us = {fitted[mode]['g1'] * 1e6:.6g}")
-        print(f"g3_{mode}_ua_per_v3 = {fitted[mode]['g3'] * 1e6:.6g}")
+        print(f"model_g1_{mode}_us = {fitted[mode]['g1'] * 1e6:.6g}")
+        print(f"model_g3_{mode}_ua_per_v3 = {fitted[mode]['g3'] * 1e6:.6g}")
     for (kind, mode, level, freq, _), found in results:
         for source, value in found.items():
             label = "im3" if kind == "im3" else "hd3"
-            print(f"{label}_{mode}_{source}_{round(100 * level)}pct_{round(freq / 1e3)}khz_dbc = {value:.6g}")
+            print(f"{source}_{label}_{mode}_{round(100 * level)}pct_{round(freq / 1e3)}khz_dbc = {value:.6g}")
 
 
 if __name__ == "__main__":
