@@ -7,11 +7,7 @@
 .include ../build/netlist/bias.spice
 
 .param vdd=1.2 wide=0
-VVDD VDD 0 {vdd}
-IREF VDD IREF 10u
-VMODE SMODE 0 {wide*vdd}
-RMODE SMODE MODE 1k
-xbias VDD 0 IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias
+.include cell_bias.spice
 xcell VDD 0 INP INN OUTP OUTN VCM itail1 icm1 mode_buf moden_buf cmfb cmfb gm_cell
 
 * tail current: a copy of the sink at the cell's own itail and tail voltages, because the devices of an
@@ -21,13 +17,7 @@ EDRAIN copydrain 0 xcell.tail 0 1
 VTAIL copydrain copysink 0
 xcopy copysink copygate 0 0 sg13_lv_nmos w=192u l=8u ng=24 m=1
 
-* the unused shares of the bank run into diodes as the other cells would take them
-xtd2 itail2 itail2 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xtd3 itail3 itail3 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xtd4 itail4 itail4 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xcd2 icm2 icm2 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
-xcd3 icm3 icm3 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
-xcd4 icm4 icm4 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
+* the follower's share, unused here, as the other shares
 xsd isf isf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * inputs at VCM +- vid/2; outputs held at a copy of VCM, so the divider carries no output current

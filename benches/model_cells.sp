@@ -1,19 +1,6 @@
 * model_cells: DC sweeps and small-signal admittances of one gm_cell and the follower, fed by the bias block,
-* for the model fit. The model command includes this after the corner's header and cells, and sets .param wide.
-
-VVDD VDD 0 {vdd}
-IREF VDD IREF 10u
-VMODE SMODE 0 {wide*vdd}
-RMODE SMODE MODE 1k
-xbias VDD 0 IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias
-
-* unused shares of the bank run into diodes as the other cells would take them
-xtd2 itail2 itail2 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xtd3 itail3 itail3 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xtd4 itail4 itail4 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xcd2 icm2 icm2 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
-xcd3 icm3 icm3 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
-xcd4 icm4 icm4 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
+* for the model fit. The model command includes this after the corner's header, cells, .param wide and
+* benches/cell_bias.spice.
 
 * one differential input, VIDN, for the cell and the follower: VCM -+ vid/2, each side through a sense source
 VID VIDN 0 dc 0 ac 1
@@ -37,6 +24,7 @@ xcell VDD 0 INP INN OUTP OUTN VCM itail1 icm1 mode_buf moden_buf cmfb cmfb gm_ce
 
 * the follower with its output load and a test current into outp through 1 Mohm
 xbuf VDD 0 BINP BINN BOUTP BOUTN isf sf_buf
+* the next stage's 1 pF a side
 CBP BOUTP 0 1p
 CBN BOUTN 0 1p
 VTEST TESTX 0 dc 0

@@ -13,6 +13,7 @@ from headroom import ERRORS, Failure, environment, existing
 from waveform import MeasureError, Record
 
 ROOT = Path(__file__).resolve().parents[1]
+CELL_BIAS = ROOT / "benches" / "cell_bias.spice"
 CELLS_FRAGMENT = ROOT / "benches" / "model_cells.sp"
 TRANSISTOR_FRAGMENT = ROOT / "benches" / "model_filter_transistors.sp"
 MODEL_FRAGMENT = ROOT / "benches" / "model_filter_model.sp"
@@ -80,7 +81,7 @@ def characterise(header, cells, folder, mode):
     """The model's parameters for one mode, fitted to one gm_cell and the follower at this corner."""
     place = folder / f"cells_{mode}"
     deck = [f"* model_cells, {mode} mode", f'.include "{header}"', f'.include "{cells}"',
-            f".param wide={int(mode == 'wide')}", f'.include "{CELLS_FRAGMENT}"', ".end"]
+            f".param wide={int(mode == 'wide')}", f'.include "{CELL_BIAS}"', f'.include "{CELLS_FRAGMENT}"', ".end"]
     text = ngspice("\n".join(deck) + "\n", place)
     small = printed(text, ["cin_cell", "cin_buf", "cout_cell", "v(vcm)"], place / "run.log")
 

@@ -8,9 +8,11 @@
 .model gm_fit gm_cell g1={model_g1} g3={model_g3} gout={model_gout} cin={model_cin} cout={model_cout}
 .model buf_fit sf_buf a1={model_a1} a3={model_a3} shift={model_shift} rout={model_rout} cin={model_bcin}
 
-* VCM from the bias block: its DC value behind its source resistance
+* VCM from the bias block: its DC value behind the pin's 24.5 kohm (vcm bench)
 VVCM vcmsrc VSS {model_vcm}
 RVCM vcmsrc VCM 24.5k
+
+* the pins that the model does not use, each given a DC path
 RVDD VDD VSS 1meg
 RIREF IREF VSS 1meg
 RMODE MODE VSS 1meg

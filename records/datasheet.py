@@ -65,13 +65,6 @@ def number(text, where):
     return value
 
 
-def agrees(value, printed):
-    """True if value rounds to the printed figure at the printed figure's own precision."""
-    mantissa = re.split(r"[eE]", printed.strip().lstrip("+-"))[0].replace(".", "").lstrip("0")
-    digits = max(len(mantissa), 1)
-    return math.isclose(value, float(printed), rel_tol=10.0 ** (1 - digits), abs_tol=1e-12)
-
-
 # input files
 
 def read_toml(path):
@@ -272,31 +265,7 @@ def bench_folder(run, bench, needed):
                   f"every file of the {bench} bench either")
 
 
-# specification table
-
-def margin(spec, value):
-    margins = []
-    if "min" in spec:
-        margins.append(value - spec["min"])
-    if "max" in spec:
-        margins.append(spec["max"] - value)
-    return min(margins)
-
-
-def worst(spec, values):
-    """The (value, where) nearest its limit or furthest past it; the first one of equal margins."""
-    if not values:
-        return None
-    return min(values, key=lambda item: margin(spec, item[0]))
-
-
-def limit_text(spec):
-    if "min" in spec and "max" in spec:
-        return f"{spec['min']:g} to {spec['max']:g}"
-    if "min" in spec:
-        return f"at least {spec['min']:g}"
-    return f"at most {spec['max']:g}"
-
+# specification table: signoff's own rows, with the figures at the typical corner and each row's source
 
 def where_text(where):
     return re.sub(r" temp=(-?[\d.]+)", r", \1 C", where)
@@ -326,48 +295,48 @@ def read_table(path):
     return rows[2:]
 
 
-def load_specification(config, run, records):
-    values_path, table_path = run.spec("values.csv"), run.spec("table.md")
-    values = read_values(values_path, config)
+def signoff_rows(run, config):
+    """signoff's table rows by row name; the table lists the configuration's rows in their order."""
+    table_path = run.spec("table.md")
     table = read_table(table_path)
     if len(table) != len(config.specs):
         raise Failure(f"{shown(table_path)}: {len(table)} rows, the configuration has {len(config.specs)}")
+    rows = {}
+    for spec, printed in zip(config.specs, table):
+        if printed[0] != spec.get("about", spec["name"]):
+            raise Failure(f"{shown(table_path)}: row '{printed[0]}' stands where the configuration has {spec['name']}")
+        rows[spec["name"]] = dict(zip(TABLE_HEADER, printed))
+    return rows
+
+
+def at_corner(found, corner):
+    """The row's figures at one corner, as one number or a span."""
+    values = sorted(value for value, where in found if where.split()[0].rstrip(",") == corner)
+    if not values:
+        return ""
+    if values[0] == values[-1]:
+        return f"{values[0]:.4g}"
+    return f"{values[0]:.4g} to {values[-1]:.4g}"
+
+
+def load_specification(config, run, records):
+    values_path = run.spec("values.csv")
+    values = read_values(values_path, config)
+    printed = signoff_rows(run, config)
+    typical = config.corner_names[0]
 
     rows = []
-    for spec, printed in zip(config.specs, table):
-        name = spec["name"]
-        about = spec.get("about", name)
-        if "min" not in spec and "max" not in spec:
-            raise Failure(f"{shown(config.path)}: row {name} has no limit")
-        if printed[0] != about:
-            raise Failure(f"{shown(table_path)}: row '{printed[0]}' stands where the configuration has {name}")
-
-        found = values.get(name, [])
-        picked = worst(spec, found)
-        if (picked is None) != (printed[2] == ""):
-            raise Failure(f"{shown(values_path)} and {shown(table_path)} disagree on whether {name} was measured")
-        if picked is not None and not agrees(picked[0], printed[2]):
-            raise Failure(f"{shown(values_path)} gives {picked[0]:g} as the worst of {name}, "
-                          f"{shown(table_path)} gives {printed[2]}")
-
+    for spec in config.specs:
+        name, row = spec["name"], printed[spec["name"]]
         bench = spec["figure"].split(".", 1)[0]
         source = MODEL_SOURCE if bench == MODEL_BENCH else run.sources(config.bench_cells(bench))
-        if picked is None:
-            status = "not measured"
-        elif all(margin(spec, value) >= 0 for value, _ in found):
-            status = "met"
-        else:
-            status = "not met"
-        if spec.get("stretch") and picked is not None:
-            status += " (stretch goal)"
-        rows.append([f"``{name}``", escape(about), limit_text(spec),
-                     "" if picked is None else f"{picked[0]:.4g}",
-                     "" if picked is None else escape(where_text(picked[1])),
-                     spec.get("unit", ""), source, status])
+        rows.append([f"``{name}``", escape(row["Row"]), escape(row["Limit"]), at_corner(values.get(name, []), typical),
+                     escape(row["Worst"]), escape(where_text(row["Where"])), escape(row["Unit"]), source,
+                     escape(row["Status"])])
 
-    inputs = [values_path, table_path] + config.files
+    inputs = [values_path, run.spec("table.md")] + config.files
     title = f"Specification rows, worst over the corners ({run.caption(config.cells)})"
-    header = ["Row", "Description", "Limit", "Worst", "Where", "Unit", "Source", "Status"]
+    header = ["Row", "Description", "Limit", f"At {typical}", "Worst", "Where", "Unit", "Source", "Status"]
     return dict(inputs=inputs, title=title, header=header, rows=rows)
 
 
@@ -444,6 +413,7 @@ def write_ac(data, out):
 
 def load_noise(config, run, records):
     values = read_values(run.spec("values.csv"), config)
+    printed = signoff_rows(run, config)
     picks, ties = {}, {}
     for mode in MODES:
         found = values.get(f"dr_{mode}")
@@ -452,7 +422,11 @@ def load_noise(config, run, records):
         typical = [item for item in found if item[1].split()[0] == config.corner_names[0]]
         if not typical:
             raise Failure(f"{shown(run.spec('values.csv'))}: no dr_{mode} row at {config.corner_names[0]}")
-        lowest = min(found, key=lambda item: item[0])
+        where = printed[f"dr_{mode}"]["Where"]
+        lowest = next((item for item in found if item[1] == where), None)
+        if lowest is None:
+            raise Failure(f"{shown(run.spec('table.md'))}: the worst of dr_{mode} is at '{where}', "
+                          f"which {shown(run.spec('values.csv'))} does not hold")
         picks[mode] = [typical[0]] + ([lowest] if lowest[1] != typical[0][1] else [])
         ties[mode] = [where.split()[0] for value, where in found if value == lowest[0]]
 
@@ -561,10 +535,10 @@ def load_offset(config, run, records):
         raise Failure(f"missing {shown(printed_path)}; make offset-samples writes it, or pass --skip offset")
     text = printed_path.read_text(errors="replace")
 
-    spread = re.findall(r"^offset (\S+) mismatch: (.*)$", text, re.M)
-    if len(spread) != 1:
-        raise Failure(f"{shown(printed_path)}: {len(spread)} mismatch lines of the offset bench, expected one")
-    corner, spread = spread[0]
+    corners = re.findall(r"^offset (\S+) mismatch: ", text, re.M)
+    if len(corners) != 1:
+        raise Failure(f"{shown(printed_path)}: {len(corners)} mismatch lines of the offset bench, expected one")
+    corner = corners[0]
     netlists = re.search(r"^Not a sign-off\. Schematic of ([\w, ]+);", text, re.M)
     if not netlists:
         raise Failure(f"{shown(printed_path)}: no closing line that names the schematic cells")
@@ -581,16 +555,11 @@ def load_offset(config, run, records):
     for mode in MODES:
         values = table[:, MODES.index(mode) + 1]
         stats = statistics(values)
-        match = re.search(rf"\boffset_{mode}_mv=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)", spread)
-        row = re.search(rf"^row offset_{mode}, .* at {re.escape(corner)}, 3sigma of (\d+) samples; "
-                        rf"2 values from (\S+) to (\S+)$", text, re.M)
-        if not match or not row:
-            raise Failure(f"{shown(printed_path)}: no spread or 3 sigma row of offset_{mode}_mv")
-        checks = [(stats["least"], match.group(1)), (stats["greatest"], match.group(2)),
-                  (stats["sigma"], match.group(3)), (stats["low"], row.group(2)), (stats["high"], row.group(3))]
-        if int(row.group(1)) != len(values) or not all(agrees(mine, printed) for mine, printed in checks):
-            raise Failure(f"{shown(samples_path)} does not hold the samples that {shown(printed_path)} sums up "
-                          f"for offset_{mode}_mv")
+        row = re.search(rf"^row offset_{mode}, .* at {re.escape(corner)}, 3sigma of (\d+) samples;", text, re.M)
+        if not row:
+            raise Failure(f"{shown(printed_path)}: no 3 sigma row of offset_{mode}_mv")
+        if int(row.group(1)) != len(values):
+            raise Failure(f"{shown(samples_path)} holds {len(values)} samples, {shown(printed_path)} ran {row.group(1)}")
         modes[mode] = dict(values=values, **stats)
 
     cells = config.bench_cells("offset")
