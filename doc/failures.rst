@@ -4,7 +4,8 @@ Design failures
 Each note gives what was seen, the cause and the fix. The figures were read while designing, from
 schematic simulations of one block or of the whole filter with the kit's models (typical at 1.2 V
 and 27 C unless a corner is named), in scratch decks that were not kept. Figures of the design as it
-now stands are from ``signoff run signoff/biquad.toml`` on the schematic netlists.
+now stands are from ``signoff run signoff/biquad.toml`` on the extracted gm_cell with the bias and
+sf_buf schematics.
 
 Extra tail share collapsed in wide mode
 ---------------------------------------
@@ -138,3 +139,33 @@ planted fault that moved the switch gates to moden in the schematic alone change
 saw, and the faults check failed. The patch now makes the same slip in both views (the switch gate
 labels in the schematic, the mode and moden pin labels in the layout), and cutoff_wide catches it
 again (10.4 MHz at fast_cold).
+
+Tail-sink fault read as a high inversion coefficient
+----------------------------------------------------
+
+The second circuit fault types the tail sink MT with its diode's 12 fingers, so the tail current
+halves. Its first description said the inversion coefficient halves too, but the cell_dc bench read
+IC 8.2 in narrow mode (signoff sim cell_dc at tt on a patched copy). The bench reads the tail from a
+copy of the sink drawn at 24 fingers, so it reports the designed current while Gm falls to 128 uS,
+and the IC that this Gm implies at that current lands far above the band. The fault is now tied to
+cutoff_narrow, whose figure follows the slip directly (3.16 MHz at tt), and its description claims
+only what moves: the tail current, Gm, the model's fitted G1 and the cutoff.
+
+Follower output resistance not measured by the model bench
+----------------------------------------------------------
+
+The first model bench drove a current source into the follower's output and read its current with
+``i()``, which ngspice refuses for a current source, so the bench stopped. With a voltage source
+through 1 Mohm instead, the fit then asked for a sweep centred on zero current, but the output sits
+at 0.45 V, so the currents ran from -2.4 to 1.5 uA and the fit refused them. The current is now
+read from the resistor's voltage, and the slope is fitted over the whole sweep.
+
+Datasheet script judged the rows itself
+---------------------------------------
+
+The first datasheet script picked each row's worst figure from the values, decided met or not met
+against the limits, and failed where its pick differed from signoff's table. That repeated and
+audited the sign-off command's own checks, which the project leaves to the command. The
+specification table now carries signoff's limit, worst figure, corner and status as printed, and
+adds the figures at tt and each row's source. Its first HD3 plot also drew the full-scale points of
+the frequency sweep as single points on the amplitude axis, and is now two plots, one per sweep.

@@ -4,8 +4,9 @@ gigue-biquad is a fully differential second-order gm-C low-pass channel filter w
 for the low-IF receiver of an IHP SG13G2 radio SoC. It runs from one 1.2 V supply on the kit's
 sg13_lv devices. A MODE pin changes the inversion coefficient of every transconductor's input pair:
 narrow mode runs three unit pairs per side in moderate inversion (IC about 2) for low noise, and wide
-mode runs one unit at 2.2 times the tail current in strong inversion (IC about 14) for more than
-twice the linear range at the same Gm, so one cutoff serves an 80 mVppd and a 160 mVppd input.
+mode runs one unit at about twice the tail current in strong inversion (IC about 14) for more than
+twice the linear range at the same Gm (27.1 and 55.2 uA, IC 2.36 and 14.1 in the cell_dc bench at tt,
+extracted gm_cell), so one cutoff serves an 80 mVppd and a 160 mVppd input.
 
 ```
             +------------------- Gm2 <--------------------+
@@ -28,7 +29,7 @@ diode-connected. `bias` turns the 10 uA reference into the cells' tail and CMFB 
 | OUTP, OUTN | out | to 1 pF per side |
 | IREF | in | 10 uA into the pin, flat over temperature |
 | MODE | in | 0 narrow, 1 wide, CMOS levels |
-| VCM | out | common-mode reference for the previous stage, no load current: 0.708 VDD from an rppd divider, 24.5 kohm source impedance falling past 2.3 MHz (2 pF of MIM), 0.71 of any supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench, tt) |
+| VCM | out | common-mode reference for the previous stage, no load current: 0.708 VDD from an rppd divider, 24.5 kohm source impedance falling past 2.3 MHz (2 pF of MIM), 0.71 of any supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench at tt, bias schematic) |
 
 One gm_cell is drawn (layout/gm_cell.py, 122 x 105 um), and every bench of the filter simulates its
 extracted netlist. The bias block and the follower are simulated from their schematics. Each figure
