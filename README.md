@@ -118,7 +118,7 @@ prints the open items and its own run time. Runs outside CI, each recorded in do
 | `make offset-samples` | the 300-sample offset record of the datasheet |
 | `make datasheet` | doc/plots and doc/tables from the last `signoff run` and the records above |
 
-CI time, clean-clone run of `.ci/run` on 8 cores: 306 s (2026-12-25, with the extracted gm_cell in every filter bench and the model bench).
+CI time, clean-clone run of `.ci/run` on 8 cores: 302 s (2026-12-25, with the extracted gm_cell in every filter bench and the model bench).
 
 ## Tools
 
