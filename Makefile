@@ -49,7 +49,7 @@ rules: gds
 
 # the filter at tt: cutoff, HD3 and passband gain in both modes
 .PHONY: sim test check ekv
-sim: deps netlist
+sim: deps netlist gds model
 	signoff sim signoff/biquad.toml ac --corner tt
 	signoff sim signoff/biquad.toml hd3 --corner tt
 	signoff sim signoff/biquad.toml function --corner tt

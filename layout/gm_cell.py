@@ -3,7 +3,9 @@
 
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 from collections import defaultdict, namedtuple
 from pathlib import Path
 
@@ -12,7 +14,7 @@ import klayout.db as db
 OUTPUT = Path("build/gds/gm_cell.gds")
 
 # Finger sizes, (w, l) in um; the patterns below set the finger counts
-INPUT_UNIT = (3.7, 1.5)     # one finger per unit, W/L 2.47 for IC 2.4 narrow and 15 wide
+INPUT_UNIT = (1.85, 1.5)    # two fingers a unit, W/L 2.47 in all for IC 2.4 narrow and 14 wide
 PASS_SWITCH = (3.0, 0.13)   # 2.7 kohm at slow_hot with the input 60 mV under vcm
 PULL_DOWN = (0.5, 0.13)     # only holds the switched gates at vss in wide mode
 TAIL = (8.0, 8.0)           # sink 24 fingers, its diode 12, so 1:2
@@ -74,7 +76,7 @@ def nmos_bands():
                 "vss", ["cmfbs", "csa", "icm", "csb", "cmfb"], ["icm", "outp", "vcm", "outn", "icm"])
     switches = {"SP": ("mode", "vss", "gsp"), "SN": ("mode", "gsn", "vss")}
     inputs = Band([row("nmos", PULL_DOWN, "SP", switches, "vss"),
-                   row("nmos", INPUT_UNIT, "x U2P U1N U0P U0N U2N U1P x", INPUT_ROW, "vss"),
+                   row("nmos", INPUT_UNIT, "x U2P U1N U2N U1P U0P U0N U0N U0P U1P U2N U1N U2P x", INPUT_ROW, "vss"),
                    row("nmos", PULL_DOWN, "SN", switches, "vss")],
                   "vss", ["gsp", "outp", "tail", "outn", "gsn"], ["gsp", "inp", "mode", "inn", "gsn"])
     return [tail, tail, tail, tail, cmfb, inputs]
@@ -106,7 +108,16 @@ class Drawing:
             raise SystemExit(f"gm_cell: no SG13G2 KLayout technology at {tech}")
         sys.path.append(str(tech / "python"))
         sys.path.append(str(tech / "python/pycell4klayout-api/source/python"))
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+        # The PCell library writes its preprocessed modules to the temporary folder under fixed
+        # names and deletes them after import, so two runs at once race: give each run its own.
+        private = tempfile.mkdtemp(prefix="gm_cell_")
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = None
+            shutil.rmtree(private, ignore_errors=True)
 
         self.layout = db.Layout()
         self.layout.dbu = 0.001

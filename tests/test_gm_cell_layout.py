@@ -15,7 +15,7 @@ PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "itail", "icm", "mod
 
 # Drawn fingers by type, w and l (um), dummies included
 FINGERS = {
-    ("nmos", 3.7, 1.5): 8,     # six input units, two dummies
+    ("nmos", 1.85, 1.5): 14,   # six input units in halves, two dummies
     ("nmos", 0.5, 0.13): 2,    # pull-downs
     ("nmos", 8.0, 8.0): 44,    # sink 24, diode 12, eight dummies
     ("nmos", 0.8, 2.0): 10,    # four pair devices in halves, two dummies
@@ -91,3 +91,17 @@ def test_kit_without_pcells_fails(tmp_path):
     assert result.returncode != 0
     assert "PCell came out empty" in result.stderr
     assert not output.exists()
+
+
+def test_runs_at_once(tmp_path):
+    # the kit's PCell library writes fixed-name modules to the temporary folder during import
+    runs = []
+    for index in range(4):
+        output = tmp_path / f"run{index}" / "gm_cell.gds"
+        process = subprocess.Popen([sys.executable, str(SCRIPT), "--output", str(output)], cwd=ROOT,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        runs.append((process, output))
+    for process, output in runs:
+        _, stderr = process.communicate(timeout=300)
+        assert process.returncode == 0, stderr
+        assert output.stat().st_size > 0

@@ -7,7 +7,7 @@ E {}
 T {bias: cascoded reference, PMOS current bank, VCM divider and mode buffers} -900 -700 0 0 0.4 0.4 {}
 T {cascode bias, leaves the bank
 about 0.4 V of VSD at every corner} -760 -480 0 1 0.2 0.2 {}
-T {2.5 uA for the cascode bias, at MN0's L} -760 -125 0 1 0.2 0.2 {}
+T {1.7 uA for the cascode bias, at MN0's L} -760 -125 0 1 0.2 0.2 {}
 T {cascode diode, so MN1
 sees MN0's VDS} -310 -215 0 1 0.2 0.2 {}
 T {IREF diode, 10 uA; 578 um2, since
@@ -48,9 +48,9 @@ T {cell 4, same shares as cell 1} 380 1330 0 0 0.3 0.3 {}
 T {35 kohm, upper leg
 of 0.708 VDD} -540 440 0 1 0.2 0.2 {}
 T {85 kohm, 10 uA in the divider} -490 640 0 0 0.2 0.2 {}
-T {2 pF decoupling, 24.8 kohm
+T {2 pF decoupling, 24.5 kohm
 from VCM puts the corner
-near 3 MHz} -690 560 0 1 0.2 0.2 {}
+near 2.3 MHz} -690 560 0 1 0.2 0.2 {}
 T {MODE is static, so minimum devices
 (the 1 kohm pin resistor
 sees only their gates)} -530 890 0 1 0.2 0.2 {}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {gm_cell: switched-unit transconductor with DDA common-mode feedback} -240 -560 0 0 0.4 0.4 {}
 T {not used in this cell} -180 652 0 0 0.2 0.2 {}
-T {U0, always on, 5.6 um2
+T {U0, always on, 5.6 um2 in two fingers
 W/L 2.47 gives Ispec 1.95 uA
-IC 2.4 at 4.7 uA (narrow), 15 at 29 uA (wide)
+IC 2.3 at 4.5 uA (narrow), 14 at 27.6 uA (wide)
 L 1.5 um against velocity saturation} -40 -205 0 1 0.2 0.2 {}
 T {switched, as U0} 270 -60 0 1 0.2 0.2 {}
 T {switched, as U0} 530 -60 0 0 0.2 0.2 {}
@@ -19,7 +19,7 @@ T {load, side n} 460 -345 0 1 0.2 0.2 {}
 T {load, IC 2.6 narrow, 5.4 wide
 L 1 um keeps the gate pole high} 820 -345 0 0 0.2 0.2 {}
 T {pass switch, W/L 23
-2.7 kohm at slow_hot with
+3.1 kohm at slow_cold with
 the input 60 mV under VCM} 100 95 0 1 0.2 0.2 {}
 T {holds gsp at vss
 in wide mode} 140 225 0 1 0.2 0.2 {}
@@ -180,12 +180,12 @@ C {ipin.sym} -200 620 0 0 {name=p10 lab=mode}
 C {ipin.sym} -200 660 0 0 {name=p11 lab=moden}
 C {opin.sym} 2210 -280 0 0 {name=p12 lab=cmfb}
 C {ipin.sym} 640 -260 3 0 {name=p13 lab=pgate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MU0P l=1.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 1 {name=MU1P l=1.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -120 0 0 {name=MU2P l=1.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 1 {name=MU0N l=1.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -120 0 0 {name=MU1N l=1.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 -120 0 1 {name=MU2N l=1.5u w=3.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=MU0P l=1.5u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -120 0 1 {name=MU1P l=1.5u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -120 0 0 {name=MU2P l=1.5u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -120 0 1 {name=MU0N l=1.5u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -120 0 0 {name=MU1N l=1.5u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 -120 0 1 {name=MU2N l=1.5u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 120 0 0 {name=MSPP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 0 {name=MSNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 120 0 1 {name=MSPN l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
