@@ -14,24 +14,26 @@ VVDD VDD 0 {vdd}
 IREF VDD IREF 10u
 VMODE SMODE 0 {wide*vdd}
 RMODE SMODE MODE 1k
-xbias VDD 0 IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias
+xbias VDD 0 IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 isf 0 ical isam bias
 
 * the cell under test, its inputs on the common mode as node X holds them
-xdut VDD 0 VCM VCM OUTP OUTN VCM itail1 icm1 mode_buf moden_buf cmfb pgate gm_cell
+xdut VDD 0 VCM VCM OUTP OUTN VCM itail1 mode_buf moden_buf cmfb pgate gm_cell
 
-* probe: Vi from the amplifier output (cmfb) to the load gates (pgate), Ii into the load gates
+* probe: Vi from the amplifier output (cmfb) to the load gates (pgate), Ii into the load gates;
+* the pgate join carries its 60 um of estimated route
 VI pgate cmfb dc 0 ac {vac}
+xwpg pgate 0 cparasitic c=130f
 II 0 pgate dc 0 ac {1-vac}
 
-* half of node Y per output: C2 at half its area (side 53.4 um / sqrt 2) and half of 10 fF + 300 fF of route
+* half of node Y per output: C2 at half its area (side 53.4 um / sqrt 2) and half of 10 fF + 600 fF of route
 xc2p OUTP 0 cap_cmim w=37.76u l=37.76u m=1
 xc2n OUTN 0 cap_cmim w=37.76u l=37.76u m=1
-xwp OUTP 0 cparasitic c=155f
-xwn OUTN 0 cparasitic c=155f
+xwp OUTP 0 cparasitic c=305f
+xwn OUTN 0 cparasitic c=305f
 
 * the gates on node Y are one input side each of Gm2 and Gm4 and the follower: one cell's inputs stand for
 * half of the cells, and the follower is taken whole (about 5 fF more than half, 0.2 % of the node)
-xgates VDD 0 OUTP OUTN gatep gaten VCM itail2 icm2 mode_buf moden_buf gatecm gatecm gm_cell
+xgates VDD 0 OUTP OUTN gatep gaten VCM itail2 mode_buf moden_buf gatecm gatecm gm_cell
 xc2gp gatep 0 cap_cmim w=37.76u l=37.76u m=1
 xc2gn gaten 0 cap_cmim w=37.76u l=37.76u m=1
 xbuf VDD 0 OUTP OUTN BUFP BUFN isf sf_buf
@@ -41,8 +43,6 @@ CBUFN BUFN 0 1p
 * the bank's other shares run into diodes as the other cells would take them
 xtd3 itail3 itail3 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
 xtd4 itail4 itail4 0 0 sg13_lv_nmos w=8u l=8u ng=1 m=1
-xcd3 icm3 icm3 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
-xcd4 icm4 icm4 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
 
 .control
 set num_threads=1

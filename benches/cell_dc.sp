@@ -8,7 +8,7 @@
 
 .param vdd=1.2 wide=0
 .include cell_bias.spice
-xcell VDD 0 INP INN OUTP OUTN VCM itail1 icm1 mode_buf moden_buf cmfb cmfb gm_cell
+xcell VDD 0 INP INN OUTP OUTN VCM itail1 mode_buf moden_buf cmfb cmfb gm_cell
 
 * tail current: a copy of the sink at the cell's own itail and tail voltages, because the devices of an
 * extracted cell are renumbered and can't be probed (its nets keep their names)

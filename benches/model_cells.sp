@@ -20,7 +20,7 @@ EOP OPX VCMX VODN 0 0.5
 EON ONX VCMX VODN 0 -0.5
 VOP OUTP OPX 0
 VON OUTN ONX 0
-xcell VDD 0 INP INN OUTP OUTN VCM itail1 icm1 mode_buf moden_buf cmfb cmfb gm_cell
+xcell VDD 0 INP INN OUTP OUTN VCM itail1 mode_buf moden_buf cmfb cmfb gm_cell
 
 * the follower with its output load and a test current into outp through 1 Mohm
 xbuf VDD 0 BINP BINN BOUTP BOUTN isf sf_buf

@@ -17,13 +17,12 @@ OUTPUT = Path("build/gds/gm_cell.gds")
 INPUT_UNIT = (1.85, 1.5)    # two fingers a unit, W/L 2.47 in all for IC 2.4 narrow and 14 wide
 PASS_SWITCH = (3.0, 0.13)   # 2.7 kohm at slow_hot with the input 60 mV under vcm
 PULL_DOWN = (0.5, 0.13)     # only holds the switched gates at vss in wide mode
-TAIL = (8.0, 8.0)           # sink 24 fingers, its diode 12, so 1:2
+TAIL = (8.0, 8.0)           # sink 24 fingers, its diode 12, each CMFB tail 6
 LOAD = (7.0, 1.0)           # 4 fingers a side; L 1 um keeps the load-gate pole high
 CMFB_DIODE = (7.0, 1.0)     # 2 fingers each, K = 2 to each load
 DDA_HALF = (0.8, 2.0)       # each 1.6 um pair device is drawn as two halves for a common centroid
-CMFB_TAIL = (3.0, 2.0)      # tails 4 fingers, their diode 2, so 1:2
 
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "itail", "icm", "mode", "moden", "cmfb", "pgate"]
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "itail", "mode", "moden", "cmfb", "pgate"]
 
 # GDS layers
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -54,7 +53,7 @@ INPUT_ROW = {"U0P": ("inp", "tail", "outn"), "U1P": ("gsp", "tail", "outn"), "U2
 TAIL_ROW = {"T": ("itail", "vss", "tail"), "D": ("itail", "vss", "itail")}
 DDA_ROW = {"A1": ("outp", "csa", "cmfbs"), "A2": ("vcm", "csa", "cmfb"),
            "B1": ("outn", "csb", "cmfbs"), "B2": ("vcm", "csb", "cmfb")}
-CMFB_TAIL_ROW = {"TA": ("icm", "vss", "csa"), "TB": ("icm", "vss", "csb"), "CD": ("icm", "vss", "icm")}
+CMFB_TAIL_ROW = {"TA": ("itail", "vss", "csa"), "TB": ("itail", "vss", "csb")}
 LOAD_ROW = {"LP": ("pgate", "vdd", "outp"), "LN": ("pgate", "vdd", "outn")}
 CMFB_DIODE_ROW = {"CP": ("cmfb", "vdd", "cmfb"), "CS": ("cmfbs", "vdd", "cmfbs")}
 
@@ -71,15 +70,17 @@ def widths(band):
 def nmos_bands():
     """Bottom to top."""
     tail = Band([row("nmos", TAIL, "x T D T T D T T D T x", TAIL_ROW, "vss")], "vss", ["tail", "itail"], ["itail"])
-    cmfb = Band([row("nmos", DDA_HALF, "x A1 A2 A2 A1 B1 B2 B2 B1 x", DDA_ROW, "vss"),
-                 row("nmos", CMFB_TAIL, "x TA TB TA TB CD CD TB TA TB TA x", CMFB_TAIL_ROW, "vss")],
-                "vss", ["cmfbs", "csa", "icm", "csb", "cmfb"], ["icm", "outp", "vcm", "outn", "icm"])
+    # the CMFB tails share the sink's diode, so the two rows cross their halves for a common centroid
+    cmfb_tails = [Band([row("nmos", TAIL, pattern, CMFB_TAIL_ROW, "vss")], "vss", ["csa", "csb"], ["itail"])
+                  for pattern in ("x TA TB TA TB TA TB x", "x TB TA TB TA TB TA x")]
+    cmfb = Band([row("nmos", DDA_HALF, "x A1 A2 A2 A1 B1 B2 B2 B1 x", DDA_ROW, "vss")],
+                "vss", ["cmfbs", "csa", "csb", "cmfb"], ["outp", "vcm", "outn"])
     switches = {"SP": ("mode", "vss", "gsp"), "SN": ("mode", "gsn", "vss")}
     inputs = Band([row("nmos", PULL_DOWN, "SP", switches, "vss"),
                    row("nmos", INPUT_UNIT, "x U2P U1N U2N U1P U0P U0N U0N U0P U1P U2N U1N U2P x", INPUT_ROW, "vss"),
                    row("nmos", PULL_DOWN, "SN", switches, "vss")],
                   "vss", ["gsp", "outp", "tail", "outn", "gsn"], ["gsp", "inp", "mode", "inn", "gsn"])
-    return [tail, tail, tail, tail, cmfb, inputs]
+    return [tail, tail, tail, tail, *cmfb_tails, cmfb, inputs]
 
 
 def pmos_bands():
@@ -97,7 +98,7 @@ def pmos_bands():
 # side and the rest have one on both, so every track spans its band and both halves see the same
 # neighbours.
 PAIRED = {"left": ["outp", "inp", "gsp"], "right": ["outn", "inn", "gsn"]}
-SHARED = ["mode", "cmfb", "itail", "cmfbs", "icm", "tail"]
+SHARED = ["mode", "cmfb", "itail", "cmfbs", "csa", "csb", "tail"]
 COLUMN_PITCH = 1.0
 
 

@@ -3,7 +3,7 @@
 * integrating cap sides, global so that the model filter uses the same: C1 = 2 C2 for Q = 0.707,
 * C1 trimmed so that mean -+ 3 sigma of the cutoff at slow_hot and fast_cold leave equal margins
 * to the window, wire and device loads counted
-.param c1side=74.1u c2side=53.4u
+.param c1side=73.8u c2side=53.4u
 
 * estimated route load: 10 fF a net and 2 fF per um of expected route
 .subckt wire_load a vss route=50
@@ -14,15 +14,15 @@ XC a vss cparasitic c={10f + 2f*route}
 + cmfb1 pgate1 cmfb2 pgate2 cmfb3 pgate3 cmfb4 pgate4
 
 * bias, mode buffers and VCM
-xbias VDD VSS IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 icm1 icm2 icm3 icm4 isf bias
+xbias VDD VSS IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 isf VSS ical isam bias
 
 * node X integrates Gm1 Vin - Gm2 Vy; Gm2 has its inputs crossed
-xgm1 VDD VSS INP INN xp xn VCM itail1 icm1 mode_buf moden_buf cmfb1 pgate1 gm_cell
-xgm2 VDD VSS yn yp xp xn VCM itail2 icm2 mode_buf moden_buf cmfb2 pgate2 gm_cell
+xgm1 VDD VSS INP INN xp xn VCM itail1 mode_buf moden_buf cmfb1 pgate1 gm_cell
+xgm2 VDD VSS yn yp xp xn VCM itail2 mode_buf moden_buf cmfb2 pgate2 gm_cell
 
 * node Y integrates Gm3 Vx - Gm4 Vy; Gm4 is diode-connected, a positive conductance
-xgm3 VDD VSS xp xn yp yn VCM itail3 icm3 mode_buf moden_buf cmfb3 pgate3 gm_cell
-xgm4 VDD VSS yn yp yp yn VCM itail4 icm4 mode_buf moden_buf cmfb4 pgate4 gm_cell
+xgm3 VDD VSS xp xn yp yn VCM itail3 mode_buf moden_buf cmfb3 pgate3 gm_cell
+xgm4 VDD VSS yn yp yp yn VCM itail4 mode_buf moden_buf cmfb4 pgate4 gm_cell
 
 * integrating caps, one grounded cap_cmim per side
 xc1p xp VSS cap_cmim w={c1side} l={c1side} m=1
@@ -32,11 +32,12 @@ xc2n yn VSS cap_cmim w={c2side} l={c2side} m=1
 
 xbuf VDD VSS yp yn OUTP OUTN isf sf_buf
 
-* estimated wire loads; the integrating nodes run round their MIM caps
+* estimated wire loads; the integrating nodes run round their MIM caps, and yp and yn also cross
+* gm_cell, whose p-side pins sit on its left edge and n-side pins on its right (Gm2 and Gm4 take them crossed)
 xwxp xp VSS wire_load route=150
 xwxn xn VSS wire_load route=150
-xwyp yp VSS wire_load route=150
-xwyn yn VSS wire_load route=150
+xwyp yp VSS wire_load route=300
+xwyn yn VSS wire_load route=300
 xwinp INP VSS wire_load route=50
 xwinn INN VSS wire_load route=50
 xwoutp OUTP VSS wire_load route=50
@@ -48,15 +49,13 @@ xwt1 itail1 VSS wire_load route=100
 xwt2 itail2 VSS wire_load route=100
 xwt3 itail3 VSS wire_load route=100
 xwt4 itail4 VSS wire_load route=100
-xwc1 icm1 VSS wire_load route=100
-xwc2 icm2 VSS wire_load route=100
-xwc3 icm3 VSS wire_load route=100
-xwc4 icm4 VSS wire_load route=100
 xwsf isf VSS wire_load route=100
-xwp1 pgate1 VSS wire_load route=20
-xwp2 pgate2 VSS wire_load route=20
-xwp3 pgate3 VSS wire_load route=20
-xwp4 pgate4 VSS wire_load route=20
+* the cmfb-to-pgate join: the cmfb columns stand 56 um from the pgate pin in the drawn cell
+xwp1 pgate1 VSS wire_load route=60
+xwp2 pgate2 VSS wire_load route=60
+xwp3 pgate3 VSS wire_load route=60
+xwp4 pgate4 VSS wire_load route=60
+xwiref IREF VSS wire_load route=100
 .ends biquad_core
 
 .subckt biquad VDD VSS INP INN OUTP OUTN IREF MODE VCM

@@ -11,15 +11,14 @@ SCRIPT = ROOT / "layout" / "gm_cell.py"
 
 ACTIV, GATPOLY, NWELL = (1, 0), (5, 0), (31, 0)
 LABELS = [(8, 25), (10, 25), (30, 25)]
-PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "itail", "icm", "mode", "moden", "cmfb", "pgate"]
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "itail", "mode", "moden", "cmfb", "pgate"]
 
 # Drawn fingers by type, w and l (um), dummies included
 FINGERS = {
     ("nmos", 1.85, 1.5): 14,   # six input units in halves, two dummies
     ("nmos", 0.5, 0.13): 2,    # pull-downs
-    ("nmos", 8.0, 8.0): 44,    # sink 24, diode 12, eight dummies
+    ("nmos", 8.0, 8.0): 60,    # sink 24, diode 12, CMFB tails 2 x 6, twelve dummies
     ("nmos", 0.8, 2.0): 10,    # four pair devices in halves, two dummies
-    ("nmos", 3.0, 2.0): 12,    # tails 2 x 4, diode 2, two dummies
     ("pmos", 3.0, 0.13): 2,    # pass switches
     ("pmos", 7.0, 1.0): 16,    # loads 2 x 4, diodes 2 x 2, four dummies
 }

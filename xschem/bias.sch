@@ -22,26 +22,16 @@ T {tail share, 12.5 uA,
 x2 in the cell's sink} 660 -480 0 0 0.2 0.2 {}
 T {cascode, the mirror's fingers
 at L 2.8 um (W/L as before)} 730 -280 0 0 0.2 0.2 {}
-T {extra tail share,
-15 uA in wide mode} 960 -480 0 0 0.2 0.2 {}
+T {extra tail share, 15 uA in wide mode;
+the cell's CMFB tails follow it} 960 -480 0 0 0.2 0.2 {}
 T {cascode, the mirror's fingers
 at L 2.8 um (W/L as before)} 1030 -280 0 0 0.2 0.2 {}
 T {steers the share to
 the cell in wide mode} 930 -95 0 0 0.2 0.2 {}
 T {dumps it in narrow mode,
 so the bank never switches} 1220 -150 0 0 0.2 0.2 {}
-T {CMFB share, 3.1 uA} 1460 -480 0 0 0.2 0.2 {}
-T {cascode, the mirror's fingers
-at L 2.8 um (W/L as before)} 1530 -280 0 0 0.2 0.2 {}
-T {extra CMFB share, 3.75 uA in
-wide mode: a quarter of TX, so the
-CMFB balances the tail in both modes} 1760 -480 0 0 0.2 0.2 {}
-T {cascode, the mirror's fingers
-at L 2.8 um (W/L as before)} 1830 -280 0 0 0.2 0.2 {}
-T {steers, as MSTX1} 1730 -95 0 0 0.2 0.2 {}
-T {dumps, as MDTX1} 2020 -150 0 0 0.2 0.2 {}
-T {follower reference, 10 uA} 2260 -480 0 0 0.2 0.2 {}
-T {cascode} 2330 -280 0 0 0.2 0.2 {}
+T {follower reference, 10 uA} 1460 -480 0 0 0.2 0.2 {}
+T {cascode} 1530 -280 0 0 0.2 0.2 {}
 T {cell 2, same shares as cell 1} 380 210 0 0 0.3 0.3 {}
 T {cell 3, same shares as cell 1} 380 770 0 0 0.3 0.3 {}
 T {cell 4, same shares as cell 1} 380 1330 0 0 0.3 0.3 {}
@@ -51,16 +41,16 @@ T {85 kohm, 10 uA in the divider} -490 640 0 0 0.2 0.2 {}
 T {2 pF decoupling, 24.5 kohm
 from VCM puts the corner
 near 2.3 MHz} -690 560 0 1 0.2 0.2 {}
-T {MODE is static, so minimum devices
-(the 1 kohm pin resistor
-sees only their gates)} -530 890 0 1 0.2 0.2 {}
-T {twice the NMOS width for a
-threshold near mid-supply} -530 780 0 1 0.2 0.2 {}
+T {MODE moves only at a mode change,
+at CAL and at DONE, so minimum devices
+(the 1 kohm pin resistor sees their gates)} -530 890 0 1 0.2 0.2 {}
+T {NAND: held narrow while calen is high;
+series NMOS at twice the width} -530 780 0 1 0.2 0.2 {}
 T {drives 16 unit-switch gates
-and 8 steering gates, all static} -60 900 0 0 0.2 0.2 {}
+and 4 steering gates} -60 900 0 0 0.2 0.2 {}
 T {as MI1P} -60 780 0 0 0.2 0.2 {}
-N -900 -600 2200 -600 {lab=vdd}
-N -900 80 1960 80 {lab=vss}
+N -900 -600 2000 -600 {lab=vdd}
+N -900 80 1160 80 {lab=vss}
 N -280 -260 -200 -260 {lab=iref}
 N -200 -260 -200 -230 {lab=iref}
 N -160 -200 160 -200 {lab=iref}
@@ -116,31 +106,8 @@ N 900 -130 970 -130 {lab=vss}
 N 1160 -130 1160 -100 {lab=vss}
 N 1160 -100 1160 80 {lab=vss}
 N 900 -100 900 -60 {lab=itail1}
-N 1400 -490 1400 -460 {lab=vdd}
-N 1400 -430 1400 -290 {lab=pmCB1}
-N 1400 -260 1470 -260 {lab=vdd}
-N 1400 -600 1400 -490 {lab=vdd}
-N 1360 -540 1360 -460 {lab=pref}
-N 1360 -380 1360 -260 {lab=pcas}
-N 1400 -230 1400 -60 {lab=icm1}
-N 1700 -490 1700 -460 {lab=vdd}
-N 1700 -430 1700 -290 {lab=pmCX1}
-N 1700 -260 1770 -260 {lab=vdd}
-N 1700 -600 1700 -490 {lab=vdd}
-N 1660 -540 1660 -460 {lab=pref}
-N 1660 -380 1660 -260 {lab=pcas}
-N 1700 -230 1700 -190 {lab=psCX1}
-N 1700 -190 1700 -160 {lab=psCX1}
-N 1700 -190 1960 -190 {lab=psCX1}
-N 1960 -190 1960 -160 {lab=psCX1}
-N 1700 -130 1770 -130 {lab=vss}
-N 1960 -130 1960 -100 {lab=vss}
-N 1960 -100 1960 80 {lab=vss}
-N 1700 -100 1700 -60 {lab=icm1}
 N 600 -60 900 -60 {lab=itail1}
 N 750 -60 750 -20 {lab=itail1}
-N 1400 -60 1700 -60 {lab=icm1}
-N 1550 -60 1550 -20 {lab=icm1}
 N 600 270 600 300 {lab=vdd}
 N 600 330 600 470 {lab=pmTB2}
 N 600 500 670 500 {lab=vdd}
@@ -155,24 +122,8 @@ N 1160 570 1160 600 {lab=psTX2}
 N 900 630 970 630 {lab=vss}
 N 1160 630 1160 660 {lab=vss}
 N 900 660 900 700 {lab=itail2}
-N 1400 270 1400 300 {lab=vdd}
-N 1400 330 1400 470 {lab=pmCB2}
-N 1400 500 1470 500 {lab=vdd}
-N 1400 530 1400 700 {lab=icm2}
-N 1700 270 1700 300 {lab=vdd}
-N 1700 330 1700 470 {lab=pmCX2}
-N 1700 500 1770 500 {lab=vdd}
-N 1700 530 1700 570 {lab=psCX2}
-N 1700 570 1700 600 {lab=psCX2}
-N 1700 570 1960 570 {lab=psCX2}
-N 1960 570 1960 600 {lab=psCX2}
-N 1700 630 1770 630 {lab=vss}
-N 1960 630 1960 660 {lab=vss}
-N 1700 660 1700 700 {lab=icm2}
 N 600 700 900 700 {lab=itail2}
 N 750 700 750 740 {lab=itail2}
-N 1400 700 1700 700 {lab=icm2}
-N 1550 700 1550 740 {lab=icm2}
 N 600 830 600 860 {lab=vdd}
 N 600 890 600 1030 {lab=pmTB3}
 N 600 1060 670 1060 {lab=vdd}
@@ -187,24 +138,8 @@ N 1160 1130 1160 1160 {lab=psTX3}
 N 900 1190 970 1190 {lab=vss}
 N 1160 1190 1160 1220 {lab=vss}
 N 900 1220 900 1260 {lab=itail3}
-N 1400 830 1400 860 {lab=vdd}
-N 1400 890 1400 1030 {lab=pmCB3}
-N 1400 1060 1470 1060 {lab=vdd}
-N 1400 1090 1400 1260 {lab=icm3}
-N 1700 830 1700 860 {lab=vdd}
-N 1700 890 1700 1030 {lab=pmCX3}
-N 1700 1060 1770 1060 {lab=vdd}
-N 1700 1090 1700 1130 {lab=psCX3}
-N 1700 1130 1700 1160 {lab=psCX3}
-N 1700 1130 1960 1130 {lab=psCX3}
-N 1960 1130 1960 1160 {lab=psCX3}
-N 1700 1190 1770 1190 {lab=vss}
-N 1960 1190 1960 1220 {lab=vss}
-N 1700 1220 1700 1260 {lab=icm3}
 N 600 1260 900 1260 {lab=itail3}
 N 750 1260 750 1300 {lab=itail3}
-N 1400 1260 1700 1260 {lab=icm3}
-N 1550 1260 1550 1300 {lab=icm3}
 N 600 1390 600 1420 {lab=vdd}
 N 600 1450 600 1590 {lab=pmTB4}
 N 600 1620 670 1620 {lab=vdd}
@@ -219,33 +154,17 @@ N 1160 1690 1160 1720 {lab=psTX4}
 N 900 1750 970 1750 {lab=vss}
 N 1160 1750 1160 1780 {lab=vss}
 N 900 1780 900 1820 {lab=itail4}
-N 1400 1390 1400 1420 {lab=vdd}
-N 1400 1450 1400 1590 {lab=pmCB4}
-N 1400 1620 1470 1620 {lab=vdd}
-N 1400 1650 1400 1820 {lab=icm4}
-N 1700 1390 1700 1420 {lab=vdd}
-N 1700 1450 1700 1590 {lab=pmCX4}
-N 1700 1620 1770 1620 {lab=vdd}
-N 1700 1650 1700 1690 {lab=psCX4}
-N 1700 1690 1700 1720 {lab=psCX4}
-N 1700 1690 1960 1690 {lab=psCX4}
-N 1960 1690 1960 1720 {lab=psCX4}
-N 1700 1750 1770 1750 {lab=vss}
-N 1960 1750 1960 1780 {lab=vss}
-N 1700 1780 1700 1820 {lab=icm4}
 N 600 1820 900 1820 {lab=itail4}
 N 750 1820 750 1860 {lab=itail4}
-N 1400 1820 1700 1820 {lab=icm4}
-N 1550 1820 1550 1860 {lab=icm4}
-N 2200 -490 2200 -460 {lab=vdd}
-N 2200 -600 2200 -490 {lab=vdd}
-N 2160 -540 2160 -460 {lab=pref}
-N 2160 -380 2160 -260 {lab=pcas}
-N 260 -540 2160 -540 {lab=pref}
-N -700 -380 2160 -380 {lab=pcas}
-N 2200 -430 2200 -290 {lab=pmsf}
-N 2200 -260 2270 -260 {lab=vdd}
-N 2200 -230 2200 -100 {lab=isf}
+N 1400 -490 1400 -460 {lab=vdd}
+N 1400 -600 1400 -490 {lab=vdd}
+N 1360 -540 1360 -460 {lab=pref}
+N 1360 -380 1360 -260 {lab=pcas}
+N 260 -540 1960 -540 {lab=pref}
+N -700 -380 1960 -380 {lab=pcas}
+N 1400 -430 1400 -290 {lab=pmsf}
+N 1400 -260 1470 -260 {lab=vdd}
+N 1400 -230 1400 -100 {lab=isf}
 N -500 490 -500 520 {lab=vcm}
 N -500 520 -500 550 {lab=vcm}
 N -640 520 -500 520 {lab=vcm}
@@ -257,7 +176,6 @@ N -500 920 -480 920 {lab=mode_in}
 N -440 830 -440 860 {lab=moden}
 N -440 860 -440 890 {lab=moden}
 N -440 770 -440 800 {lab=vdd}
-N -440 920 -440 950 {lab=vss}
 N -180 800 -160 800 {lab=moden}
 N -180 800 -180 920 {lab=moden}
 N -180 920 -160 920 {lab=moden}
@@ -266,7 +184,8 @@ N -120 860 -120 890 {lab=mode}
 N -120 770 -120 800 {lab=vdd}
 N -120 920 -120 950 {lab=vss}
 N -600 860 -500 860 {lab=mode_in}
-N -440 860 -180 860 {lab=moden}
+N -440 860 -320 860 {lab=moden}
+N -320 860 -180 860 {lab=moden}
 N -240 860 -240 940 {lab=moden}
 N -120 860 0 860 {lab=mode}
 C {iopin.sym} -900 -600 0 1 {name=p1 lab=vdd}
@@ -280,11 +199,7 @@ C {opin.sym} 750 -20 1 0 {name=p8 lab=itail1}
 C {opin.sym} 750 740 1 0 {name=p9 lab=itail2}
 C {opin.sym} 750 1300 1 0 {name=p10 lab=itail3}
 C {opin.sym} 750 1860 1 0 {name=p11 lab=itail4}
-C {opin.sym} 1550 -20 1 0 {name=p12 lab=icm1}
-C {opin.sym} 1550 740 1 0 {name=p13 lab=icm2}
-C {opin.sym} 1550 1300 1 0 {name=p14 lab=icm3}
-C {opin.sym} 1550 1860 1 0 {name=p15 lab=icm4}
-C {opin.sym} 2200 -100 1 0 {name=p16 lab=isf}
+C {opin.sym} 1400 -100 1 0 {name=p16 lab=isf}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 -200 0 1 {name=MN0C l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 -60 0 1 {name=MN0 l=17u w=34u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 180 -200 0 0 {name=MN1C l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -298,54 +213,30 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 880 -460 0 0 {name=MPTX1 l=5.6u w=47.04u ng=24 m=
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -260 0 0 {name=MPCTX1 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -130 0 0 {name=MSTX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -130 0 0 {name=MDTX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -460 0 0 {name=MPCB1 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -260 0 0 {name=MPCCB1 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -460 0 0 {name=MPCX1 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -260 0 0 {name=MPCCX1 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -130 0 0 {name=MSCX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -130 0 0 {name=MDCX1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 300 0 0 {name=MPTB2 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 500 0 0 {name=MPCTB2 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 300 0 0 {name=MPTX2 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 500 0 0 {name=MPCTX2 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 630 0 0 {name=MSTX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 630 0 0 {name=MDTX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 300 0 0 {name=MPCB2 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 500 0 0 {name=MPCCB2 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 300 0 0 {name=MPCX2 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 500 0 0 {name=MPCCX2 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 630 0 0 {name=MSCX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 630 0 0 {name=MDCX2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 860 0 0 {name=MPTB3 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 1060 0 0 {name=MPCTB3 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 860 0 0 {name=MPTX3 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1060 0 0 {name=MPCTX3 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1190 0 0 {name=MSTX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1190 0 0 {name=MDTX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 860 0 0 {name=MPCB3 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1060 0 0 {name=MPCCB3 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 860 0 0 {name=MPCX3 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1060 0 0 {name=MPCCX3 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1190 0 0 {name=MSCX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1190 0 0 {name=MDCX3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 1420 0 0 {name=MPTB4 l=5.6u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 1620 0 0 {name=MPCTB4 l=2.8u w=39.2u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1420 0 0 {name=MPTX4 l=5.6u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1620 0 0 {name=MPCTX4 l=2.8u w=47.04u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 1750 0 0 {name=MSTX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1750 0 0 {name=MDTX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1420 0 0 {name=MPCB4 l=5.6u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1620 0 0 {name=MPCCB4 l=2.8u w=9.8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1420 0 0 {name=MPCX4 l=5.6u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1620 0 0 {name=MPCCX4 l=2.8u w=11.76u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1750 0 0 {name=MSCX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1750 0 0 {name=MDCX4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -460 0 0 {name=MPSF l=5.6u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2180 -260 0 0 {name=MPCSF l=2.8u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -460 0 0 {name=MPSF l=5.6u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -260 0 0 {name=MPCSF l=2.8u w=31.36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -500 460 0 0 {name=RT w=0.5e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -500 580 0 0 {name=RB w=0.5e-6 l=165e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -640 580 0 0 {name=CV model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 920 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 920 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -460 800 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 920 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 800 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -363,14 +254,6 @@ C {lab_wire.sym} 1030 -190 0 0 {name=l11 sig_type=std_logic lab=psTX1}
 C {lab_pin.sym} 860 -130 0 0 {name=l12 sig_type=std_logic lab=mode}
 C {lab_pin.sym} 1120 -130 0 0 {name=l13 sig_type=std_logic lab=moden}
 C {lab_pin.sym} 970 -130 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1400 -295 1 0 {name=l15 sig_type=std_logic lab=pmCB1}
-C {lab_pin.sym} 1470 -260 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1700 -295 1 0 {name=l17 sig_type=std_logic lab=pmCX1}
-C {lab_pin.sym} 1770 -260 0 1 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_wire.sym} 1830 -190 0 0 {name=l19 sig_type=std_logic lab=psCX1}
-C {lab_pin.sym} 1660 -130 0 0 {name=l20 sig_type=std_logic lab=mode}
-C {lab_pin.sym} 1920 -130 0 0 {name=l21 sig_type=std_logic lab=moden}
-C {lab_pin.sym} 1770 -130 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 465 1 0 {name=l23 sig_type=std_logic lab=pmTB2}
 C {lab_pin.sym} 670 500 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 270 1 0 {name=l25 sig_type=std_logic lab=vdd}
@@ -386,21 +269,6 @@ C {lab_pin.sym} 860 630 0 0 {name=l34 sig_type=std_logic lab=mode}
 C {lab_pin.sym} 1120 630 0 0 {name=l35 sig_type=std_logic lab=moden}
 C {lab_pin.sym} 970 630 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 660 3 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1400 465 1 0 {name=l38 sig_type=std_logic lab=pmCB2}
-C {lab_pin.sym} 1470 500 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 270 1 0 {name=l40 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 300 0 0 {name=l41 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1360 500 0 0 {name=l42 sig_type=std_logic lab=pcas}
-C {lab_wire.sym} 1700 465 1 0 {name=l43 sig_type=std_logic lab=pmCX2}
-C {lab_pin.sym} 1770 500 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 270 1 0 {name=l45 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 300 0 0 {name=l46 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1660 500 0 0 {name=l47 sig_type=std_logic lab=pcas}
-C {lab_wire.sym} 1830 570 0 0 {name=l48 sig_type=std_logic lab=psCX2}
-C {lab_pin.sym} 1660 630 0 0 {name=l49 sig_type=std_logic lab=mode}
-C {lab_pin.sym} 1920 630 0 0 {name=l50 sig_type=std_logic lab=moden}
-C {lab_pin.sym} 1770 630 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1960 660 3 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 1025 1 0 {name=l53 sig_type=std_logic lab=pmTB3}
 C {lab_pin.sym} 670 1060 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 830 1 0 {name=l55 sig_type=std_logic lab=vdd}
@@ -416,21 +284,6 @@ C {lab_pin.sym} 860 1190 0 0 {name=l64 sig_type=std_logic lab=mode}
 C {lab_pin.sym} 1120 1190 0 0 {name=l65 sig_type=std_logic lab=moden}
 C {lab_pin.sym} 970 1190 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1220 3 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1400 1025 1 0 {name=l68 sig_type=std_logic lab=pmCB3}
-C {lab_pin.sym} 1470 1060 0 1 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 830 1 0 {name=l70 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 860 0 0 {name=l71 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1360 1060 0 0 {name=l72 sig_type=std_logic lab=pcas}
-C {lab_wire.sym} 1700 1025 1 0 {name=l73 sig_type=std_logic lab=pmCX3}
-C {lab_pin.sym} 1770 1060 0 1 {name=l74 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 830 1 0 {name=l75 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 860 0 0 {name=l76 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1660 1060 0 0 {name=l77 sig_type=std_logic lab=pcas}
-C {lab_wire.sym} 1830 1130 0 0 {name=l78 sig_type=std_logic lab=psCX3}
-C {lab_pin.sym} 1660 1190 0 0 {name=l79 sig_type=std_logic lab=mode}
-C {lab_pin.sym} 1920 1190 0 0 {name=l80 sig_type=std_logic lab=moden}
-C {lab_pin.sym} 1770 1190 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1960 1220 3 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 600 1585 1 0 {name=l83 sig_type=std_logic lab=pmTB4}
 C {lab_pin.sym} 670 1620 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 1390 1 0 {name=l85 sig_type=std_logic lab=vdd}
@@ -446,27 +299,82 @@ C {lab_pin.sym} 860 1750 0 0 {name=l94 sig_type=std_logic lab=mode}
 C {lab_pin.sym} 1120 1750 0 0 {name=l95 sig_type=std_logic lab=moden}
 C {lab_pin.sym} 970 1750 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1780 3 0 {name=l97 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 1400 1585 1 0 {name=l98 sig_type=std_logic lab=pmCB4}
-C {lab_pin.sym} 1470 1620 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 1390 1 0 {name=l100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1360 1420 0 0 {name=l101 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1360 1620 0 0 {name=l102 sig_type=std_logic lab=pcas}
-C {lab_wire.sym} 1700 1585 1 0 {name=l103 sig_type=std_logic lab=pmCX4}
-C {lab_pin.sym} 1770 1620 0 1 {name=l104 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1390 1 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 1420 0 0 {name=l106 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1660 1620 0 0 {name=l107 sig_type=std_logic lab=pcas}
-C {lab_wire.sym} 1830 1690 0 0 {name=l108 sig_type=std_logic lab=psCX4}
-C {lab_pin.sym} 1660 1750 0 0 {name=l109 sig_type=std_logic lab=mode}
-C {lab_pin.sym} 1920 1750 0 0 {name=l110 sig_type=std_logic lab=moden}
-C {lab_pin.sym} 1770 1750 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1960 1780 3 0 {name=l112 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 2200 -295 1 0 {name=l113 sig_type=std_logic lab=pmsf}
-C {lab_pin.sym} 2270 -260 0 1 {name=l114 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1400 -295 1 0 {name=l113 sig_type=std_logic lab=pmsf}
+C {lab_pin.sym} 1470 -260 0 1 {name=l114 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 430 1 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -500 610 3 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -640 610 3 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -440 770 1 0 {name=l118 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -440 950 3 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -120 770 1 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 950 3 0 {name=l121 sig_type=std_logic lab=vss}
+N -320 770 -320 800 {lab=vdd}
+N -320 830 -320 860 {lab=moden}
+N -440 920 -400 920 {lab=vss}
+N -440 950 -440 980 {lab=nandm}
+N -440 1010 -440 1040 {lab=vss}
+N -520 1010 -480 1010 {lab=caln}
+N -520 1010 -520 1160 {lab=caln}
+N -680 1160 -520 1160 {lab=caln}
+N -400 800 -360 800 {lab=caln}
+C {sg13g2_pr/sg13_lv_pmos.sym} -340 800 0 0 {name=MI1Q l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -460 1010 0 0 {name=MI1M l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -320 770 1 0 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -400 920 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -440 1040 3 0 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -400 800 0 0 {name=l125 sig_type=std_logic lab=caln}
+N -800 1160 -720 1160 {lab=calen}
+N -720 1100 -720 1220 {lab=calen}
+N -680 1130 -680 1190 {lab=caln}
+N -680 1070 -680 1100 {lab=vdd}
+N -680 1220 -680 1250 {lab=vss}
+C {ipin.sym} -800 1160 0 0 {name=p17 lab=calen}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 1100 0 0 {name=MI0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 1220 0 0 {name=MI0N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -680 1070 1 0 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -680 1250 3 0 {name=l127 sig_type=std_logic lab=vss}
+T {calen enters through its own inverter} -660 1260 0 0 0.2 0.2 {}
+N 1700 -600 1700 -490 {lab=vdd}
+N 1700 -490 1700 -460 {lab=vdd}
+N 1660 -540 1660 -460 {lab=pref}
+N 1660 -380 1660 -260 {lab=pcas}
+N 1700 -430 1700 -290 {lab=pmICAL}
+N 1700 -260 1770 -260 {lab=vdd}
+N 1700 -230 1700 -100 {lab=ical}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -460 0 0 {name=MPICAL l=5.6u w=7.84u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 -260 0 0 {name=MPCICAL l=2.8u w=7.84u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -260 0 1 {name=l1700v sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1700 -295 1 0 {name=l1700m sig_type=std_logic lab=pmICAL}
+C {opin.sym} 1700 -100 1 0 {name=p18 lab=ical}
+N 2000 -600 2000 -490 {lab=vdd}
+N 2000 -490 2000 -460 {lab=vdd}
+N 1960 -540 1960 -460 {lab=pref}
+N 1960 -380 1960 -260 {lab=pcas}
+N 2000 -430 2000 -290 {lab=pmISAM}
+N 2000 -260 2070 -260 {lab=vdd}
+N 2000 -230 2000 -100 {lab=isam}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -460 0 0 {name=MPISAM l=5.6u w=15.68u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -260 0 0 {name=MPCISAM l=2.8u w=15.68u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 -260 0 1 {name=l2000v sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 2000 -295 1 0 {name=l2000m sig_type=std_logic lab=pmISAM}
+C {opin.sym} 2000 -100 1 0 {name=p19 lab=isam}
+T {injector tail, 2.5 uA} 1760 -480 0 0 0.2 0.2 {}
+T {sampler bias, 5 uA} 2060 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -900 1460 0 0 {name=CW0 model=cparasitic C=810f spiceprefix=X}
+C {lab_pin.sym} -900 1430 1 0 {name=lw0a sig_type=std_logic lab=pref}
+C {lab_pin.sym} -900 1490 3 0 {name=lw0b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -760 1460 0 0 {name=CW1 model=cparasitic C=810f spiceprefix=X}
+C {lab_pin.sym} -760 1430 1 0 {name=lw1a sig_type=std_logic lab=pcas}
+C {lab_pin.sym} -760 1490 3 0 {name=lw1b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -620 1460 0 0 {name=CW2 model=cparasitic C=110f spiceprefix=X}
+C {lab_pin.sym} -620 1430 1 0 {name=lw2a sig_type=std_logic lab=nb}
+C {lab_pin.sym} -620 1490 3 0 {name=lw2b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -480 1460 0 0 {name=CW3 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} -480 1430 1 0 {name=lw3a sig_type=std_logic lab=n1}
+C {lab_pin.sym} -480 1490 3 0 {name=lw3b sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -340 1460 0 0 {name=CW4 model=cparasitic C=110f spiceprefix=X}
+C {lab_pin.sym} -340 1430 1 0 {name=lw4a sig_type=std_logic lab=caln}
+C {lab_pin.sym} -340 1490 3 0 {name=lw4b sig_type=std_logic lab=vss}
+T {estimated route: 10 fF a net and 2 fF per um,
+pref and pcas along the bank, 400 um} -920 1540 0 0 0.2 0.2 {}
+C {lab_wire.sym} -600 1160 0 0 {name=l128 sig_type=std_logic lab=caln}
+C {lab_wire.sym} -440 965 1 0 {name=l129 sig_type=std_logic lab=nandm}

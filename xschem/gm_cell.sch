@@ -42,11 +42,11 @@ T {CMFB diode, K = 2 to each load} 2190 -365 0 0 0.2 0.2 {}
 T {sense-side diode, so both DDA
 halves see one VDS (DIBL would
 make 20 mV of CM offset)} 1760 -365 0 0 0.2 0.2 {}
-T {CMFB tail, Itail/4 per pair,
-so K = 2 loads carry Itail/2} 1750 95 0 1 0.2 0.2 {}
+T {CMFB tail, Itail/4 per pair, so K = 2
+loads carry Itail/2. Mirrored from MTD
+(8 um fingers) so the CMFB current follows
+the tail through a mode change} 1750 95 0 1 0.2 0.2 {}
 T {CMFB tail} 2500 95 0 0 0.2 0.2 {}
-T {CMFB tail diode, 1:2 of
-each tail (3 um fingers)} 2190 205 0 0 0.2 0.2 {}
 N -240 -420 2560 -420 {lab=vdd}
 N -240 460 2560 460 {lab=vss}
 N 520 -350 520 -320 {lab=vdd}
@@ -157,16 +157,12 @@ N 2130 -280 2130 -200 {lab=cmfb}
 N 2130 -280 2210 -280 {lab=cmfb}
 N 1830 0 1830 90 {lab=csa}
 N 2430 0 2430 90 {lab=csb}
-N 1870 120 2390 120 {lab=icm}
-N 2130 120 2130 190 {lab=icm}
-N 2090 120 2090 220 {lab=icm}
-N 2030 120 2030 180 {lab=icm}
+N 1870 120 2390 120 {lab=itail}
+N 2130 120 2130 180 {lab=itail}
 N 1830 120 1830 150 {lab=vss}
 N 1830 150 1830 460 {lab=vss}
 N 2430 120 2430 150 {lab=vss}
 N 2430 150 2430 460 {lab=vss}
-N 2130 220 2130 250 {lab=vss}
-N 2130 250 2130 460 {lab=vss}
 C {iopin.sym} -240 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -240 460 0 1 {name=p2 lab=vss}
 C {ipin.sym} -200 -120 0 0 {name=p3 lab=inp}
@@ -175,7 +171,6 @@ C {opin.sym} 1440 -230 0 0 {name=p5 lab=outp}
 C {opin.sym} -160 -230 0 1 {name=p6 lab=outn}
 C {ipin.sym} 2130 -60 3 0 {name=p7 lab=vcm}
 C {ipin.sym} 840 260 1 0 {name=p8 lab=itail}
-C {ipin.sym} 2030 180 3 0 {name=p9 lab=icm}
 C {ipin.sym} -200 620 0 0 {name=p10 lab=mode}
 C {ipin.sym} -200 660 0 0 {name=p11 lab=moden}
 C {opin.sym} 2210 -280 0 0 {name=p12 lab=cmfb}
@@ -200,9 +195,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -120 0 0 {name=MCA1 l=2u w=1.6u ng=2 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -120 0 1 {name=MCA2 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2580 -120 0 1 {name=MCB1 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -120 0 0 {name=MCB2 l=2u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2110 220 0 0 {name=MCD l=2u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1850 120 0 1 {name=MCTA l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2410 120 0 0 {name=MCTB l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 120 0 1 {name=MCTA l=8u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2410 120 0 0 {name=MCTB l=8u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 90 -120 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 210 -120 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 590 -120 0 1 {name=l3 sig_type=std_logic lab=vss}
@@ -222,6 +216,7 @@ C {lab_pin.sym} 1770 -120 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1890 -120 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2490 -120 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2370 -120 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2130 180 3 0 {name=l23 sig_type=std_logic lab=itail}
 C {lab_wire.sym} 1760 0 0 0 {name=l20 sig_type=std_logic lab=csa}
 C {lab_wire.sym} 2500 0 0 0 {name=l21 sig_type=std_logic lab=csb}
 C {lab_wire.sym} 1760 -250 0 0 {name=l22 sig_type=std_logic lab=cmfbs}
