@@ -5,11 +5,11 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gm_cell bias sf_buf
+CELLS := gm_cell bias sf_buf cap_bank cal_inject cal_sample
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist deps gds rules model
-all: netlist gds model
+.PHONY: all netlist deps gds rules model rtl
+all: netlist gds model rtl
 
 # Python packages of the measurement scripts and tests
 deps: build/deps.stamp
@@ -37,6 +37,14 @@ build/model/%.osdi: model/%.va
 
 model: $(MODELS)
 
+# tune_ctrl for ngspice's d_cosim, with the wrapper that gives it one input and one output vector
+RTL := rtl/tune_ctrl.sv rtl/tune_cosim.sv
+build/rtl/tune_cosim.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s tune_cosim -o $@ $(RTL)
+
+rtl: build/rtl/tune_cosim.vvp
+
 # drawn gm_cell, written by its KLayout script at build time
 gds: build/gds/gm_cell.gds
 build/gds/gm_cell.gds: layout/gm_cell.py build/deps.stamp
@@ -49,7 +57,7 @@ rules: gds
 
 # the filter at tt: cutoff, HD3 and passband gain in both modes
 .PHONY: sim test check ekv
-sim: deps netlist gds model
+sim: deps netlist gds model rtl
 	signoff sim signoff/biquad.toml ac --corner tt
 	signoff sim signoff/biquad.toml hd3 --corner tt
 	signoff sim signoff/biquad.toml function --corner tt
@@ -57,7 +65,7 @@ sim: deps netlist gds model
 test: deps netlist
 	python3 -m pytest -q tests
 
-check: deps netlist gds model rules test
+check: deps netlist gds model rtl rules test
 	signoff run signoff/gm_cell.toml
 	signoff run signoff/biquad.toml
 

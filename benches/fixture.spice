@@ -3,6 +3,8 @@
 .include ../build/netlist/gm_cell.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/sf_buf.spice
+.include ../build/netlist/cap_bank.spice
+.include ../build/netlist/cal_inject.spice
 .include ../netlist/biquad.spice
 
 * previous stage: 1 kohm per side, common mode from the VCM pin
