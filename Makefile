@@ -114,3 +114,15 @@ offset-samples: deps netlist gds
 	@mkdir -p build/records
 	signoff sim signoff/biquad.toml offset --corner tt --samples 300 | tee build/records/offset_300.txt
 	python3 records/offset_samples.py build/signoff/biquad.sim.offset/spec/offset --corner tt --out build/records/offset_300.csv
+
+# the tuning loop's lock point split into its terms, from .ac runs at every code (about 4 minutes a corner)
+.PHONY: lock-terms tune-records
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+lock-terms: deps netlist gds model
+	@mkdir -p build/records
+	for corner in $(CORNERS); do signoff sim records/tune.toml lock_terms --corner $$corner; done | tee build/records/lock_terms.txt
+
+# one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, and the drift at the code of a calibration
+tune-records: deps netlist gds model rtl
+	@mkdir -p build/records
+	for bench in tune_input tune_drift; do signoff sim records/tune.toml $$bench --corner tt; done | tee build/records/tune_records.txt

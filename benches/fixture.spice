@@ -5,6 +5,7 @@
 .include ../build/netlist/sf_buf.spice
 .include ../build/netlist/cap_bank.spice
 .include ../build/netlist/cal_inject.spice
+.include ../build/netlist/cal_sample.spice
 .include ../netlist/biquad.spice
 
 * previous stage: 1 kohm per side, common mode from the VCM pin

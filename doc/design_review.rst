@@ -220,3 +220,105 @@ from ``signoff/pending``.
        route, one cell's input gates, the follower whole), and the filter's cmfb_pm on biquad_core
        stays the governing row.
      - cell_cmfb_pm (77.4 degrees least, fast_cold, extracted); cmfb_pm
+
+Review of the tuning loop and of the landed filter
+--------------------------------------------------
+
+The calibrated mode was reviewed as a plan, by calculation from the landed filter's fitted figures
+(cases 30 to 34), and the landed filter was reviewed by reading its sources, by short simulations at
+conditions that CI does not use and by trying it as a new user would (cases 35 to 40). The
+calibrated mode's figures below come from the tune bench (one d_cosim calibration a corner on the
+extracted gm_cell and the schematics of the other blocks) and from ``make lock-terms``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 30
+     - The lock point is not the cutoff. The cells' output conductance and excess phase, the
+       follower's pole into the next stage, the square tone's harmonics at the two sampling
+       instants, Gm compression and the sampler's delay each move it, and not alike in the two
+       modes, so one centring might not serve both.
+     - serious
+     - The loop always calibrates in narrow mode (tune_ctrl holds the mode buffers narrow from CAL
+       to DONE) and adds a fixed code offset after the search. The terms were simulated at the
+       five corners (``make lock-terms``, doc/sizing.rst): the modes differ by 0.5 % or less, so one
+       offset serves both. The next stage's load is in the loop, so the port table asks for
+       1 pF +-0.1 pF on OUTP and OUTN in the calibrated mode.
+     - cal_cutoff_narrow and cal_cutoff_wide at the five corners
+   * - 31
+     - Two calibrations a corner, a logic fault at every corner and sampled rows on transients
+       would take an hour of CI on 8 cores.
+     - serious
+     - One d_cosim calibration a corner in narrow mode, both modes checked by .ac at its code;
+       three settling periods a bit; the logic's bench runs once (no_corners). The trim search on
+       .ac runs, for the sampled rows, comes with the calibrated mode's mismatch closure.
+     - the CI time in the README
+   * - 32
+     - The calibrated code tracks no temperature, and the untrimmed cutoff moves about 0.3 %/K,
+       so a few kelvin of drift use up the calibrated row's margin.
+     - serious
+     - The datasheet gives the drift per kelvin at a calibrated code and asks for a calibration at
+       each receiver wake-up or after 2 K of die temperature. Tracking is a later mode.
+     - ``make tune-records`` (the drift record)
+   * - 33
+     - A tone on the input near 5 MHz beats with the calibration tone and biases the vote.
+     - serious
+     - The port table requires the input below -40 dBFS from CAL to DONE; one calibration at tt
+       with a 4.9 MHz tone at -40 dBFS is recorded.
+     - ``make tune-records`` (the input record)
+   * - 34
+     - A closed unit's switch resistance is a loss that depends on the code and can't be centred.
+     - moderate
+     - Every unit's two series switches are sized for Ron C at most 0.05 ns at slow_hot (0.045 ns
+       worst, C2 bank).
+     - bank_switch_ron_c at the five corners
+   * - 35
+     - The README's main-job command failed in a fresh clone, because ``make sim`` built neither
+       the GDS nor the model that the configuration reads.
+     - serious
+     - ``make sim`` depends on the netlists, the GDS, the compiled model and the compiled logic.
+     - ``make sim`` in a fresh clone with an empty HOME
+   * - 36
+     - A wide-to-narrow mode change dipped the output common mode by about 160 mV (modestep deck,
+       tt), because the CMFB's extra share stepped off at once while the tail followed its 2,300
+       um2 of gate. The calibrated mode changes the mode at CAL and at DONE.
+     - moderate
+     - The CMFB tails are mirrors of the cell's own tail diode, so they carry a quarter of the tail
+       at every instant; the bias block lost its CMFB shares. The function bench changes the mode
+       both ways, and a row holds the output common-mode excursion.
+     - mode_change_excursion at the five corners
+   * - 37
+     - The input row was not common-centroid (narrow-mode centroids 0.86 um apart), though the
+       documents said so.
+     - minor
+     - Two half-width fingers a unit in the mirror-symmetric row x U2P U1N U2N U1P U0P U0N U0N U0P
+       U1P U2N U1N U2P x; the gm_cell configuration passes DRC and LVS with it.
+     - signoff/gm_cell.toml; the offset rows
+   * - 38
+     - Wire loads that the drawn cell shows to be short: the cmfb-to-pgate join (56 um, estimated
+       at 20 um) and yp and yn, which cross the cell because its p-side pins sit on the left and
+       its n-side pins on the right. The bias block's internal nets had no estimate.
+     - minor
+     - pgate 60 um, yp and yn 300 um, IREF 100 um; pref and pcas 400 um, nb 50 um, n1 20 um and
+       caln 50 um inside the bias schematic. C1 was recentred (73.8 um) for the extra load on Y.
+     - the filter's rows with the new estimates
+   * - 39
+     - Documents that disagreed with their runs: the worst passband gain, stale figures in the
+       failure notes, the VCM note in the bias schematic, size notes on MN2, U0 and the pass
+       switch. The model records' IM3 measurement had no test.
+     - minor
+     - Corrected from the runs they cite (MN2 carries 1.7 uA at tt, the pass switch reads 3.1 kohm
+       at slow_cold), and a test with a known two-tone answer.
+     - read against the CI run; tests/test_model_records.py
+   * - 40
+     - Two runs of the layout script at once raced in the kit's PCell library, which writes its
+       preprocessed modules to the temporary folder under fixed names.
+     - serious
+     - Each run of layout/gm_cell.py imports the library with a temporary folder of its own.
+     - a test that runs the script four times at once; the faults in CI

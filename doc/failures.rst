@@ -21,8 +21,10 @@ Supply power of 1.02 mW
 
 With the tail and CMFB diodes in the cell at 1:1 to their sinks, every tail current was drawn twice
 from the supply, and wide-mode power at tt came to 1.02 mW (0.95 mW after the follower was trimmed
-to 30 uA a side), over the 0.9 mW limit. The cell mirrors are now 1:4, so the bias bank sends a quarter of each current. Wide-mode
-power at tt is 0.64 mW.
+to 30 uA a side), over the 0.9 mW limit. The cell mirrors were then made 1:4, so the bias bank sent
+a quarter of each current, and the first filter read 0.64 mW. The matching resize below later took
+the tail mirror to 1:2 (0.68 mW), and the CMFB tails mirrored from the cell's tail diode (see the
+mode-change note) took it to 0.65 mW at tt, wide mode.
 
 MODE pin shorted to the inverter output
 ---------------------------------------
@@ -54,7 +56,8 @@ Three steps were needed before the bank had margin at every corner.
   0.37 V. The diode is now plain and only the outputs are cascoded. The outputs see about 0.4 V
   of VSD against the diode's 0.6 V, which costs 2 % of current at L = 2 um, the same for every share.
 
-The headroom bench now shows at least 50 mV on every bias device at every corner.
+The first filter's headroom bench then showed at least 50 mV on every bias device at every corner.
+The design as it now stands has the margins of the README's results table.
 
 Node common mode 20 mV under VCM
 --------------------------------
@@ -89,8 +92,9 @@ Pass switch over 3 kohm at slow_hot
 -----------------------------------
 
 The first unit switch (W/L 12) measured 3.2 kohm at slow_hot with the input at the common mode and
-4.4 kohm with the input 60 mV below it. It is now W = 3 um (W/L 23), which gives 2.7 kohm in the
-worst case.
+4.4 kohm with the input 60 mV below it. It is now W = 3 um (W/L 23), which gives 2.7 kohm at
+slow_hot and 3.1 kohm at slow_cold with the input 60 mV under VCM (an op of the switch alone at each
+corner), so the worst corner is the cold one.
 
 Cutoff spread over mismatch
 ---------------------------
@@ -169,3 +173,74 @@ audited the sign-off command's own checks, which the project leaves to the comma
 specification table now carries signoff's limit, worst figure, corner and status as printed, and
 adds the figures at tt and each row's source. Its first HD3 plot also drew the full-scale points of
 the frequency sweep as single points on the amplitude axis, and is now two plots, one per sweep.
+
+Common-mode dip at a mode change
+--------------------------------
+
+Going from wide to narrow mode, the output common mode dipped 158 mV and Y's 185 mV (modestep deck,
+tt, schematic cells; it recovered in about 0.3 us). The extra CMFB share stepped off at once
+through its small tail diode, while the tail sink followed its share with the time constant of its
+2,300 um2 of gate. For a moment the CMFB tails carried the narrow current against a wide tail, the
+DDA could not steer enough current into the load diode, and the loads fell short of the tail.
+
+Slowing the CMFB share's steering switches with an RC on their gates made it worse: 263 mV down and
+383 mV up with 100 kohm and 1 pF, because the two switches hand the share over at a gate threshold,
+so the share still moved in a step, only later, and in the narrow-to-wide direction the tail now ran
+ahead of it. The CMFB tails are now mirrored from the cell's own tail diode (6 fingers of 8/8 um
+each, beside the sink's 24), so they carry a quarter of the tail at every instant, mode changes
+included, and the bias block no longer has CMFB shares. The excursion fell to 5 to 8 mV at tt,
+slow_cold and fast_hot in the same deck, and the function bench now changes the mode both ways and
+has a row on it.
+
+Code reversed by a port order (capacitor bank)
+----------------------------------------------
+
+A label instance placed ahead of the pin instances in the first cap_bank schematic made xschem write
+its ports as ``vdd vss code0 ... code5 top``, so the bench drove the node through a code pin and read
+about 2 fF. Pin instances now come first in the file, and the bench's capacitance at each code
+shows the order.
+
+Bottom plates of the capacitor bank
+-----------------------------------
+
+An off unit leaves its bottom plate floating, and the plate must stay above VSS at full swing. The
+first cuts were tried in the cap_bank bench and one-unit decks at the corners (scratch runs):
+
+- One NMOS switch with a PMOS diode keeper (from device data): the switch's subthreshold leakage,
+  about 1.1 nA per 10 um at fast_hot, sets the keeper's conductance at I/(n UT), about 0.3 uS of
+  code-dependent loss on X. The switch is now two NMOS in series, and an off unit lifts the node
+  between them (the foot), so the upper one sees a negative VGS and leaks femtoamperes.
+- A PMOS keeper on the split switch took the plate to within 17 mV of VDD at slow_hot, leaving its
+  own p+ junction open at +41 mV of swing. The keeper is an NMOS diode from the foot.
+- A PMOS foot pull-up put the plate at 1.03 to 1.12 V, which enlarges the common-mode step when the
+  unit is switched on. An NMOS pull-up brings the plate to 0.70 to 0.98 V.
+- Keepers of fixed size (0.3/1 um, then 1/0.13 um) left the MSB's plate under 0.35 V 10 us after
+  turn-off at slow_cold. The keeper's width now scales with the unit.
+
+Injector tail twice too large
+-----------------------------
+
+The injector's tail was first sized from the linear estimate |Vx| = 0.87 I / G, read as a
+differential swing, which gave 15 uA. That estimate is the swing of one side, and in a private copy
+of the filter the 15 uA tail swung node X 80 mV peak differential. The tail is now about 7.3 uA
+(42.6 mV at tt). The half-tail mirror that returns the common mode first read 2.6 % off, because
+its copy saw another VDS than the tail; a replica of the closed switch now sits in series with the
+copy.
+
+Clock edges counted twice in the co-simulation
+----------------------------------------------
+
+With an adc_bridge of in_low 0.4 V and in_high 0.8 V, the logic counted every clock edge twice: the
+bridge reports an unknown between its thresholds, and Icarus took 0 to unknown and unknown to 1 as
+two rising edges (tone period 100 ns instead of 200 ns in a logic-only ngspice deck). The wrapper
+now reads an unknown input as 0, and the tune bench's bridges use one threshold at half the supply.
+
+A swap slip that a noiseless model cannot see
+---------------------------------------------
+
+Not undoing the swapped decisions changes nothing while the detector is noiseless, because the five
+unswapped votes always carry the bit. The testbench therefore runs 64 calibrations with latch noise
+of 0.7 codes rms and a tolerance of one code. With the slip, failures read 15 to 49 over seven seeds,
+and 0 without it. The reset left off the swap output gave unknowns = 26, and the decision's sense
+inverted gave failures = 714 (``measure/tune_rtl.py`` on patched copies; tests/test_tune_rtl.py
+applies the three slips in every run).

@@ -116,8 +116,8 @@ loads             28 / 1, 4 fingers       IC 2.6 (narrow) and 5.4 (wide)
 CMFB diode        14 / 1, 2 fingers       K = 2 to each load
 sense diode       14 / 1, 2 fingers       equal VDS on both halves of the DDA
 DDA pair          1.6 / 2, 2 fingers      IC 11 at 7 uA, for the pair's VDS at slow_hot
-CMFB tails        12 / 2, 4 fingers       Itail/4 each, so the K = 2 loads carry Itail/2
-CMFB tail diode   6 / 2, 2 fingers        1:2 of each CMFB tail
+CMFB tails        48 / 8, 6 fingers       mirrored from MTD, Itail/4 each, so the K = 2 loads carry
+                                          Itail/2 at every instant, mode changes included
 ================  ======================  ==========================================================
 
 The bias bank sends 25 uA of tail in narrow mode and 55 uA in wide mode (bank shares times the
@@ -158,12 +158,14 @@ cascoded copy of it (MN1, MN1C) feeds the PMOS bank's diode. MN0 and MN1 are lon
 cell's tail follows their match (see below), and their W/L of 2 keeps the diode's VGS above its
 VDSsat at fast_hot. Every bank output is one PMOS mirror device under one cascode, in fingers of
 1.96/5.6 um (mirror) and 1.96/2.8 um (cascode), 0.625 uA each (IC 9). Per cell the bank gives a
-tail share of 20 fingers and an extra share of 24, a CMFB share of 5 and an extra of 6, so the tail
-is four times the CMFB share in both modes and the CMFB loop balances with the nodes at VCM. NMOS
-switches on ``mode`` and ``moden`` steer each extra share into the cell or into VSS, so the bank's
-currents never change. The follower's 10 uA comes from 16 fingers.
+tail share of 20 fingers and an extra share of 24. NMOS switches on ``mode`` and ``moden`` steer
+the extra share into the cell or into VSS, so the bank's currents never change. The cell's CMFB
+tails are mirrors of its own tail diode, so they need no share of their own. The follower's 10 uA
+comes from 16 fingers. Two more shares serve the calibration: four fingers (2.5 uA) for the tone
+injector and SAMPLER_FINGERS for the sampler. Each block opens its share's path with a series switch
+outside a calibration, and the share's cascode then carries nothing.
 
-The bank diode is plain, and the cascode gate comes from a W/L 1/6 PMOS diode fed 2.5 uA by MN2
+The bank diode is plain, and the cascode gate comes from a W/L 1/6 PMOS diode fed 1.7 uA by MN2
 (8.5/17 um, MN0's length). This puts the outputs' mirror devices at about 0.4 V of VSD. A
 low-voltage cascode on the diode was tried in the first filter, but at fast_hot the bank runs near
 weak inversion and its diode's VSG can't hold two devices in saturation (see the failure notes).
@@ -266,6 +268,141 @@ gm_cell: the 30-sample ones from the CI rows, and the 300-sample ones from ``mak
 That record gives a mean of 3.706 MHz (narrow) and 3.696 MHz (wide) at slow_hot and 6.555 and
 6.566 MHz at fast_cold, and mean -+ 3 sigma from 3.666 to 6.642 MHz, which leaves 4.7 % to 3.5 MHz
 and 5.1 % to 7.0 MHz. The 30-sample set reads a little low against the 300, as the rows allow for.
+
+Capacitor bank
+--------------
+
+Each integrating node side is a ``cap_bank``: a fixed MIM from the node to VSS and six
+binary-weighted MIM units whose bottom plates are switched to VSS. All four banks take the same code.
+A set bit switches its unit in, so the capacitance rises with the code. The figures in this section
+come from ``benches/cap_bank.sp`` (the cap_bank schematic, one bank per node at the filter's MIM
+sides of 73.8 um and 53.4 um), run by ``signoff sim`` at each corner, and its rows hold the steps,
+the switches' Ron C and the reset code in CI.
+
+The instance parameters are the side of the single MIM that the bank replaces (``side``) and the
+unit scale (``unit_scale``). The fixed MIM is drawn with side sqrt(side^2 - unit_scale x 2143 um2),
+because at code 29 the units and the off units' residue add 3.214 pF per unit scale at tt. At the
+reset code 29 the bank therefore equals the MIM that it replaces, and the untrimmed filter keeps its
+figures.
+
+The C2 banks use a unit scale equal to C_nom of Y over C_nom of X, where C_nom is the node side's
+whole capacitance at code 29, cell and route loads counted. C2/C1 then holds over the code, and so
+do Q and the ratio of f-3dB to the lock frequency. With 0.5 pF of load on X and 0.8 pF on Y the
+scale is 0.586, and C2/C1 moves by 0.09 % over the 64 codes at tt (0.86 % at the corners, where
+the MIM moves and the load estimate does not). A scale of 0.5 would move Q by about 6 % over the
+code and f-3dB/f0 by about 5 % (second-order estimate), which a fixed code offset cannot take out.
+
+Units
+~~~~~
+
+The LSB is 1.2 % of C_nom on X (104.6 fF at tt), and unit k has a MIM of side
+8.45 um x sqrt(2^k x unit_scale). Each unit's bottom plate meets the node through two NMOS in series
+(the switch MS and the foot device MFN), each 4.5 um x 2^k x unit_scale at L = 0.13 um. Ron W of one
+device is 908 ohm um at slow_hot with the full gate drive, so Ron C is 0.044 ns in every unit at
+slow_hot, under the 0.05 ns that keeps the code-dependent loss within its budget. Minimum length is
+right here: the kit's NMOS leaks more per unit of Ron at longer L (reverse short-channel effect).
+
+An off unit leaves its bottom plate floating, and the plate must stay above VSS at full swing. A
+single NMOS to VSS held by a keeper would leak about 13 nA at fast_hot across the X bank (1.1 nA
+per 10 um of switch), and the keeper would then add I/(n UT), about 0.3 uS of loss on X. So the switch is split. When a unit is
+off, MFU (an NMOS with its gate on the inverted code) lifts the foot between MS and MFN to a VGS
+under VDD. MS then sees VGS = -V(plate) and leaks femtoamperes. A keeper MK (an NMOS diode from the
+foot, 0.5 um x 2^k x unit_scale) lifts the plate to within a subthreshold VGS of the foot, and
+carries only junction leakage there. Its source is the foot, which is at VSS when the unit is on, so
+it draws no current then.
+
+Each bit passes the block's own input inverter and then a driving inverter (0.5/1 um up to
+2/4 um for the MSB), which drives MS and MFN together.
+
+Figures over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Capacitances are for the X bank (unit scale 1). Range is the bank plus 0.5 pF of load, over C_nom.
+
+==========  ======  =======  ========  ========  =========  =============  ============  =============  ============
+Corner      Code 0  Code 29  Code 63   LSB       Range      Code 29 error  Steps         Ron C, worst   Off-unit
+            (pF)    (pF)     (pF)      (fF)      (C_nom)    (LSB)          (LSB)         unit (ns)      loss (uS)
+==========  ======  =======  ========  ========  =========  =============  ============  =============  ============
+tt          5.142   8.178    11.73     104.6     0.65-1.41  -0.03          0.96-1.01     0.031          0.007
+slow_cold   5.642   8.986    12.90     115.2     0.65-1.41  -0.10          0.97-1.01     0.036          0.004
+slow_hot    5.643   8.989    12.91     115.3     0.65-1.41  -0.10          0.97-1.01     0.043          0.007
+fast_cold   4.642   7.369    10.56     94.0      0.65-1.41  +0.06          0.96-1.01     0.023          0.011
+fast_hot    4.644   7.372    10.57     94.0      0.65-1.41  +0.06          0.95-1.01     0.022          0.087
+==========  ======  =======  ========  ========  =========  =============  ============  =============  ============
+
+The LSB is 1.20 % of C_nom at tt, 1.21 % at the slow corners and 1.20 % at the fast ones. The
+curve is monotonic at every corner. The smallest step of the C2 bank is 0.93 LSB (fast_hot) and its
+largest 1.01 LSB. The worst Ron C is 0.045 ns (C2 bank, slow_hot). The loss of the all-off X bank
+(0.004 to 0.087 uS) is what the off units add. The closed units add omega^2 Ron C^2 on top, so the
+X bank's loss at 5 MHz runs from 0.007 uS at code 0 to 0.31 uS at code 63 at slow_hot, and spans
+0.09 to 0.30 uS over the code at the corners.
+
+With every unit off, the plates sit at 0.70 to 0.98 V (0.70 V at slow_cold, 0.98 V at fast_hot).
+After a unit is switched off the plate rises through the keeper. For the MSB at slow_cold it is at
+0.09 V after 0.1 us, 0.19 V after 0.5 us and 0.25 V after 1.5 us, and faster at the other corners. Switching the MSB on pulls its plate
+from this level to VSS and steps the node's common mode by about Cu/C_node times the plate level,
+an estimated -0.3 V on X, which the CMFB recovers. A bank draws under 1 uA from VDD at any code (leakage,
+at fast_hot).
+
+C_eff and loss at 5 MHz against the code at tt:
+
+======  ==============  ==============  ==============  ==============
+Code    X bank (pF)     X loss (uS)     Y bank (pF)     Y loss (uS)
+======  ==============  ==============  ==============  ==============
+0       5.142           0.007           2.504           0.003
+1       5.246           0.010           2.566           0.005
+2       5.352           0.013           2.628           0.007
+4       5.561           0.020           2.751           0.011
+8       5.980           0.032           2.996           0.018
+16      6.817           0.056           3.487           0.033
+28      8.074           0.094           4.224           0.056
+29      8.178           0.097           4.286           0.058
+30      8.284           0.100           4.348           0.060
+31      8.388           0.103           4.409           0.062
+32      8.489           0.106           4.467           0.063
+48      10.163          0.155           5.449           0.093
+62      11.630          0.199           6.310           0.120
+63      11.735          0.202           6.372           0.122
+======  ==============  ==============  ==============  ==============
+
+Tone injector
+-------------
+
+``cal_inject`` steers a tail current between Xp and Xn at the tone, and matched PMOS sources return
+the tail's average, so the node's common mode does not move during a calibration. tone = 1 closes
+the switch on Xp: the tail is drawn from Xp and Xp falls.
+
+The per-side current fundamental I gives a single-ended swing of 0.87 I/G at f0 on each side, so
+40 mV peak differential at X needs I = 4.7 uA and a tail of 7.3 uA. The ``ical`` pin takes four
+fingers of the bias bank (2.5 uA). A diode of four 2/2 um fingers mirrors it into a tail of ten
+(7.8 uA at tt, 15 % above the ratio because the tail's VDS is larger), and a copy of five feeds the
+PMOS diode of the half-tail sources (12/4 um, 3.6 uA each). The copy sits under a replica of the
+closed switch, so it sees the tail's VDS. The switches (2/0.13 um) run at full gate drive and
+cascode the tail.
+
+The two gate drives come from matched NOR gates, one fed through an inverter and the other through
+a transmission gate, so they cross together. With calen = 0 both NOR outputs are low, the tail and
+copy gates are held at VSS and the PMOS gates at VDD, and a series switch opens the ical path.
+
+Figures from ``benches/cal_inject.sp`` (each node side at 8.75 pF with 5 kohm to VCM):
+
+==========  ==========  ===========  ==============  ===========  ==============  ===============
+Corner      Tail (uA)   I (uA)       CM residue      Skew (ps)    Delay from      Off current,
+                                     (uA, %)                      tone (ps)       VDD / ical (nA)
+==========  ==========  ===========  ==============  ===========  ==============  ===============
+tt          7.78        4.95         0.16, 2.0       -9, +5       161             0.37 / 0.03
+slow_cold   7.07        4.50         0.20, 2.8       -7, +5       214             0.02 / 0.00
+slow_hot    7.42        4.72         0.19, 2.6       -10, +6      210             0.49 / 0.03
+fast_cold   8.23        5.24         0.12, 1.4       -10, +3      126             0.69 / 0.02
+fast_hot    8.42        5.36         0.10, 1.2       -13, +4      126             21.6 / 1.8
+==========  ==========  ===========  ==============  ===========  ==============  ===============
+
+Skew is the time between the two drives' half-supply crossings at a rising and a falling tone
+edge. The delay from the tone pin moves by 90 ps over the corners, which moves the lock by about 0.2 %. The ical pin stays at least 0.80 V below VDD. Off, each
+node keeps 8.8 to 9.3 fF of drain junction and a loss under 2.5 nS. In a private copy of the filter
+(schematic cells, narrow mode, inputs at VCM, tail 7.8 uA at tt) node X swings 42.6 mV peak
+differential at tt, 38.5 mV at slow_hot and 43.0 mV at fast_cold, and its common mode moves by
+under 1 mV.
 
 Drawn cell (gm_cell)
 --------------------

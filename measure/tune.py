@@ -19,11 +19,10 @@ RESET_CODE = 29
 BITS = 6
 FULL_SCALE_PEAK = 0.02
 
-# times in s: supply ramp, reset release, clock start, CAL
+# times in s: supply ramp, reset release, CAL
 RAMP = 1e-6
 RESET = 1.5e-6
-CLOCK = 2.5e-6
-CAL = 3e-6
+CAL = 3.025e-6
 CLOCK_PERIOD = 50e-9
 EDGE = 200e-12
 
@@ -63,6 +62,9 @@ def preamble(header, cells, title):
 def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6):
     deck = preamble(header, cells, "tune: calibration from power-up, tune_ctrl in d_cosim")
     deck += [
+        "* reltol 1e-3 halves the run time; against 1e-4 the output moved by under 40 uV and no decision",
+        "* changed over the first 3 us of a calibration at tt",
+        ".option reltol=1e-3",
         f".param vdd={vdd} wide={wide} peak={tone_peak} freq={tone_freq}",
         f"VVDD VDD 0 pwl(0 0 {RAMP} {{vdd}})",
         "IREF VDD IREF 10u",
@@ -78,7 +80,9 @@ def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6):
         "* the SoC's pins, each through 1 kohm with 200 ps edges",
         f"VRSTN SRSTN 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {{vdd}})",
         f"VCAL SCAL 0 pwl(0 0 {CAL} 0 {CAL + EDGE} {{vdd}})",
-        f"VCLK SCLK 0 pulse(0 {{vdd}} {CLOCK} {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
+        "* d_cosim passes on no output that the logic sets at time 0, so the reset code reaches the",
+        "* bridges only at the first clock edge: the clock runs from the start, as the SoC's reference does",
+        f"VCLK SCLK 0 pulse(0 {{vdd}} 0 {EDGE} {EDGE} {CLOCK_PERIOD / 2 - EDGE} {CLOCK_PERIOD})",
         "RRSTN SRSTN RSTN 1k",
         "RCAL SCAL CAL 1k",
         "RCLK SCLK CLK 1k",
@@ -87,8 +91,8 @@ def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6):
         "CCLK CLK 0 10f",
         "",
         "* tune_ctrl in Icarus, between bridges; each output drives an inverter of the block it feeds",
-        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        ".model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p",
+        f".model bridge_in adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=10p fall_delay=10p",
+        f".model bridge_out dac_bridge out_low=0 out_high={vdd:g} t_rise=200p t_fall=200p",
         f'.model control d_cosim simulation="ivlng" sim_args=["{COSIM}"] delay=100p',
         "Ain [CLK RSTN CAL DEC] [clk_d rstn_d cal_d dec_d] bridge_in",
         "Actrl [clk_d rstn_d cal_d dec_d] [" + " ".join(f"{pin}_d" for pin in LOGIC_PINS) + "] control",
@@ -97,17 +101,19 @@ def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6):
         "",
         ".control",
         "set num_threads=1",
-        f"tran 1n {STOP} 0 2n",
+        "save " + " ".join(f"v({pin})" for pin in LOGIC_PINS) + " v(DEC) v(OUTP) v(OUTN) v(CAL)",
+        f"tran 1n {STOP} 0 10n",
         *[f"meas tran before_{pin} find v({pin}) at={CAL - 20e-9}" for pin in LOGIC_PINS[:7]],
-        *[f"meas tran after_{pin} find v({pin}) at={STOP}" for pin in LOGIC_PINS[:8]],
-        f"meas tran done_fall when v(DONE)={{vdd/2}} fall=1 from={CAL}",
-        f"meas tran done_rise when v(DONE)={{vdd/2}} rise=1 from={CAL}",
-        f"meas tran calen_rise when v(calen)={{vdd/2}} rise=1 from={CAL}",
-        f"meas tran calen_fall when v(calen)={{vdd/2}} fall=1 from={CAL}",
-        f"meas tran tone_rises when v(tone)={{vdd/2}} rise=last from={CAL}",
+        *[f"meas tran after_{pin} find v({pin}) at={STOP - 20e-9}" for pin in LOGIC_PINS[:8]],
+        f"meas tran done_fall when v(DONE)={vdd / 2:g} fall=1 from={CAL}",
+        f"meas tran done_rise when v(DONE)={vdd / 2:g} rise=1 from={CAL}",
+        f"meas tran calen_rise when v(calen)={vdd / 2:g} rise=1 from={CAL}",
+        f"meas tran calen_fall when v(calen)={vdd / 2:g} fall=1 from={CAL}",
         *[f"print before_{pin}" for pin in LOGIC_PINS[:7]],
         *[f"print after_{pin}" for pin in LOGIC_PINS[:8]],
         "print done_fall done_rise calen_rise calen_fall",
+        "set wr_singlescale",
+        "set wr_vecnames",
         "wrdata tune.txt v(DONE) v(calen) v(tone) v(DEC) v(OUTP)-v(OUTN)",
         ".endc",
         ".end",

@@ -36,8 +36,12 @@ xc1n VDD VSS xn code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_
 xc2p VDD VSS yp code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
 xc2n VDD VSS yn code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
 
-* calibration tone into node X
-xinj VDD VSS xp xn ical tone calen cal_inject
+* calibration tone into node X, taken from xn while the tone is high, so that the output's sample at a
+* quarter period after the tone's rise exceeds the one at three quarters when the filter is too fast
+xinj VDD VSS xn xp ical tone calen cal_inject
+
+* phase detector on the output: samples at a quarter and three quarters of the tone's period
+xsam VDD VSS OUTP OUTN isam calen sample latch swap decision cal_sample
 
 xbuf VDD VSS yp yn OUTP OUTN isf sf_buf
 
@@ -76,6 +80,11 @@ xwc5 code5 VSS wire_load route=300
 xwcalen calen VSS wire_load route=300
 xwtone tone VSS wire_load route=100
 xwical ical VSS wire_load route=150
+xwsample sample VSS wire_load route=100
+xwlatch latch VSS wire_load route=100
+xwswap swap VSS wire_load route=100
+xwdecision decision VSS wire_load route=100
+xwisam isam VSS wire_load route=150
 .ends biquad_core
 
 .subckt biquad_cal VDD VSS INP INN OUTP OUTN IREF MODE VCM
