@@ -244,3 +244,28 @@ of 0.7 codes rms and a tolerance of one code. With the slip, failures read 15 to
 and 0 without it. The reset left off the swap output gave unknowns = 26, and the decision's sense
 inverted gave failures = 714 (``measure/tune_rtl.py`` on patched copies; tests/test_tune_rtl.py
 applies the three slips in every run).
+
+Phase detector offset and delay
+-------------------------------
+
+The sampler's first cuts were tried in its own bench and in hand decks of the block (scratch runs).
+
+- One capacitor pair with a series hold switch at the preamp output: the switch's charge mismatch
+  gave 0.09 mV of sigma, plus 0.12 mV for every 10 mV of filter offset. A second pair now takes the
+  3T/4 sample behind the same track switches, so their charge is common to both samples.
+- The latch on the held node kicked it with its 0.9 V tail step and reversed decisions; a
+  DC-coupled fifth stage now stands between them. The latch evaluating inside the sampling window
+  kicked the held nodes according to the previous decision (up to -0.3 mV of offset); it now
+  evaluates only after ``latch`` falls, behind equal inverters.
+- Reset levels from an NMOS diode (0.38 to 0.43 V) put the reset switches at 27 kohm at slow_cold
+  and spread the delay from 0.24 to 0.55 ns. An rppd reference string and 2 um track switches
+  brought the spread to 0.064 ns.
+- The side-to-side short opening about 60 ps after the common-mode switches left 0.084 mV of reset
+  mismatch; a 0.26 ns gap gives 0.014 mV. A second stage of 1/0.13 um inputs sat at the edge of
+  triode at fast_hot and turned reset steps into 0.25 mV of sigma; 1/0.26 um inputs with the
+  reference raised to 0.30 V give 0.085 mV.
+- The set-reset latch was bistable at the operating point and read 38 uA "off" at fast_hot; its
+  ``qb`` is now held high while off. An NMOS mirror leg held at VDD while off leaked 5.7 nA at tt;
+  a series switch opens it.
+- A 0.5 ns time step decided inputs under about 0.2 mV wrongly, so the bench forces 50 ps steps
+  from just before the latch fires.

@@ -162,7 +162,7 @@ tail share of 20 fingers and an extra share of 24. NMOS switches on ``mode`` and
 the extra share into the cell or into VSS, so the bank's currents never change. The cell's CMFB
 tails are mirrors of its own tail diode, so they need no share of their own. The follower's 10 uA
 comes from 16 fingers. Two more shares serve the calibration: four fingers (2.5 uA) for the tone
-injector and SAMPLER_FINGERS for the sampler. Each block opens its share's path with a series switch
+injector and eight (5 uA) for the sampler. Each block opens its share's path with a series switch
 outside a calibration, and the share's cascode then carries nothing.
 
 The bank diode is plain, and the cascode gate comes from a W/L 1/6 PMOS diode fed 1.7 uA by MN2
@@ -403,6 +403,49 @@ node keeps 8.8 to 9.3 fF of drain junction and a loss under 2.5 nS. In a private
 (schematic cells, narrow mode, inputs at VCM, tail 7.8 uA at tt) node X swings 42.6 mV peak
 differential at tt, 38.5 mV at slow_hot and 43.0 mV at fast_cold, and its common mode moves by
 under 1 mV.
+
+Phase detector (cal_sample)
+---------------------------
+
+``cal_sample`` compares the output a quarter and three quarters of a tone period after the tone's
+rise. A continuous-time PMOS preamp (10/0.13 um pair, 72 uA tail at tt, 10.3 kohm rppd loads, gain
+4.2) sits on OUTP and OUTN at all times and adds about 30 fF a side to the next stage's load. Its
+outputs reach two pairs of 24.6 fF MIM caps through 2/0.13 um swap and track switches, which cross
+the sides while ``swap`` is high. Pair xa is released when ``sample`` falls (T/4) and pair xb when
+``latch`` rises (3T/4). Both pairs track the same preamp output, so the charge that the track
+switches inject as they open is common to both samples, and the preamp's own offset cancels in the
+difference. A second stage of two crossed PMOS pairs amplifies xa less xb, two more stages store
+their own offsets on series caps, and a DC-coupled fifth stage keeps the latch's kick off the held
+node. A StrongARM fires when ``latch`` falls, 50 ns after the second sample, and a set-reset latch
+holds ``decision`` until the next one, so tune_ctrl reads it at the next clock edge.
+
+With ``calen`` low, series switches open the ``isam`` share and the mirror leg, every bias gate is
+held at a rail, and the resets close onto reference levels that then sit at VSS. The block takes
+eight bank fingers (5 uA) and draws about 114 uA at tt while it runs.
+
+The figures come from ``benches/cal_sample.sp``: the block alone, its inputs through 2 kohm and
+1 pF each at 0.40 V of common mode, the strobes at CLK / 4. The bench bisects the input step between
+the two sampling instants at which the decision flips (15.6 uV resolution), and times the instants
+that are really compared with a 5 MHz tone. The offset row samples tt in CI; slow_cold and fast_hot
+were sampled once with the same 30 seeds (``signoff sim signoff/biquad.toml cal_sample --samples
+30`` at each corner, schematic).
+
+==========  ============  ============  ===========  ===============  ============
+Corner      Offset mean   Sigma         3 sigma      Delay (ns)       Off current
+            (mV)          (mV)          (mV)                          (nA)
+==========  ============  ============  ===========  ===============  ============
+tt          +0.001        0.037         0.11         0.118            8.2
+slow_cold   +0.001        0.024         0.07         0.150            3.8
+slow_hot                                             0.136            8.9
+fast_cold                                            0.110            13
+fast_hot    +0.008        0.085         0.26         0.086            131
+==========  ============  ============  ===========  ===============  ============
+
+The delay spreads by 0.064 ns over the corners, about 0.14 % of the lock. The off current is spread
+leakage over many devices, so it grows to 131 nA at fast_hot. Two simulator settings matter for this
+block: the latch decides from a few hundred microvolts, which a 0.5 ns time step gets wrong, so its
+bench forces 50 ps steps from just before the latch fires; and the held values on its floating nodes
+need ``reltol`` 1e-4 as a netlist option (at 1e-3 they move by about 0.5 mV).
 
 Drawn cell (gm_cell)
 --------------------
