@@ -22,9 +22,9 @@ foreach wide 0 1
   alterparam wide=$wide
   reset
   tran 20n 16u 0 20n
-  let tail = v(xdut.xcore.itail1)
-  let cmx = (v(xdut.xcore.xp)+v(xdut.xcore.xn))/2
-  let cmy = (v(xdut.xcore.yp)+v(xdut.xcore.yn))/2
+  let tail = v(xdut.xcal.xcore.itail1)
+  let cmx = (v(xdut.xcal.xcore.xp)+v(xdut.xcal.xcore.xn))/2
+  let cmy = (v(xdut.xcal.xcore.yp)+v(xdut.xcal.xcore.yn))/2
   let vcm = v(VCM)
   let outp = v(OUTP)
   let outn = v(OUTN)

@@ -447,6 +447,67 @@ block: the latch decides from a few hundred microvolts, which a 0.5 ns time step
 bench forces 50 ps steps from just before the latch fires; and the held values on its floating nodes
 need ``reltol`` 1e-4 as a netlist option (at 1e-3 they move by about 0.5 mV).
 
+Cutoff tuning loop
+------------------
+
+The calibrated mode sets one code on all four banks so that the filter's cutoff lands near 5 MHz. A
+calibration runs in narrow mode (tune_ctrl holds the mode buffers narrow from CAL to DONE), injects a
+square current at CLK / 4 into node X and compares the output a quarter and three quarters of a
+period after the tone's rise. The difference is zero where the output lags the injected current by
+90 degrees, which is near, but not at, the filter's f0. The search truncates, and tune_ctrl then adds
+a fixed code offset.
+
+Lock terms
+~~~~~~~~~~
+
+``make lock-terms`` finds the lock from .ac runs of the filter at every code with a probe current into
+node X: first with Y's fundamental alone, then the output's fundamental, then the output's square-wave
+response (odd harmonics to the 13th) at the two sampling instants. The table gives the narrow-mode
+cutoff at each lock over 5 MHz. These runs were made before the sampler's inputs (about 30 fF a side)
+were on the outputs. The last column is the one calibration of the tune bench with no offset, where
+the search's truncation, Gm compression at the tone, the injector's load and the sampler's delay
+come in as well; its code is the truncated lock.
+
+==========  =============  ============  ===========  ============  ======================
+Corner      Y, fundamental Follower      Harmonics    .ac lock      Calibration, no offset
+            (gout, C1/C2,  pole                       (sum)         (code, cutoff)
+            excess phase)
+==========  =============  ============  ===========  ============  ======================
+tt          +1.7 %         +5.3 %        -3.1 %       +3.9 %        22, +7.8 %
+slow_cold   +2.3 %         +4.9 %        -3.1 %       +4.2 %        22, +8.6 %
+slow_hot    +1.5 %         +6.4 %        -3.2 %       +4.7 %        3, +7.7 %
+fast_cold   +1.9 %         +4.4 %        -3.0 %       +3.3 %        48, +6.6 %
+fast_hot    +1.1 %         +5.8 %        -3.2 %       +3.7 %        21, +6.6 %
+==========  =============  ============  ===========  ============  ======================
+
+The review of the plan computed, at tt in narrow mode, -2.1 % for the output conductance and C1/C2,
++4.9 % for the follower, -3.0 % for the harmonics and +1.4 % for Gm compression. The follower and
+harmonic terms agree. The first term has the other sign in the simulated filter: the cells' own
+excess phase (the pass switches into the unit gates, the load mirrors) adds lag at 5 MHz, so the
+-90 degree point falls below f0 and the lock rises. The calibration adds another 2.9 to 4.5 % on the
+.ac lock, of which the truncation is 0 to 1 code (0.9 to 1.7 %). The two modes lock within 0.5 % of
+each other at every corner, so one offset serves both.
+
+Offset
+~~~~~~
+
+The cutoff at every code was read from .ac runs of the filter at each corner (the narrow column
+below). A code moves the cutoff by 1.7 % at the low end and by 0.9 % at the high end, and the lock's
+error sits between 6.6 and 8.6 % over the corners, so no one offset centres every corner. Six codes
+put the calibrated cutoff closest to 5 MHz in the worst case (predicted -2.4 to +1.2 % over both
+modes; five codes would give -0.9 to +2.5 %).
+
+==========  ===========  ===========  ====================  ====================
+Corner      Code, no     Code with    Predicted narrow,     Predicted wide
+            offset       offset 6     MHz                   MHz
+==========  ===========  ===========  ====================  ====================
+tt          22           28           5.000                 5.024
+slow_cold   22           28           5.031                 5.061
+slow_hot    3            9            4.878                 4.881
+fast_cold   48           54           5.036                 5.050
+fast_hot    21           27           4.945                 4.923
+==========  ===========  ===========  ====================  ====================
+
 Drawn cell (gm_cell)
 --------------------
 

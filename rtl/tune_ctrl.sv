@@ -8,7 +8,8 @@
 // off and DONE rises one tone period later.
 module tune_ctrl #(
     parameter logic [5:0] RESET_CODE = 6'd29,
-    parameter int CODE_OFFSET = 0,
+    // The lock sits 6.6 to 8.6 % above 5 MHz over the corners; six codes centre it (doc/sizing.rst).
+    parameter int CODE_OFFSET = 6,
     parameter int START_PERIODS = 8,
     parameter int SETTLE_PERIODS = 3,
     parameter int DECISIONS = 9

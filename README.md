@@ -5,22 +5,31 @@ for the low-IF receiver of an IHP SG13G2 radio SoC. It runs from one 1.2 V suppl
 sg13_lv devices. A MODE pin changes the inversion coefficient of every transconductor's input pair:
 narrow mode runs three unit pairs per side in moderate inversion (IC about 2) for low noise, and wide
 mode runs one unit at about twice the tail current in strong inversion (IC about 14) for more than
-twice the linear range at the same Gm (27.1 and 55.2 uA, IC 2.36 and 14.1 in the cell_dc bench at tt,
-extracted gm_cell), so one cutoff serves an 80 mVppd and a 160 mVppd input.
+twice the linear range at the same Gm (IC @IC_N@ and @IC_W@ in the cell_dc bench at tt, extracted
+gm_cell), so one cutoff serves an 80 mVppd and a 160 mVppd input.
+
+Untrimmed, the cutoff follows the process and temperature from about 3.7 to 6.5 MHz. A calibrated
+mode pulls it to 5 MHz: on a rising CAL the tuning loop injects a tone at CLK / 4 into the first
+integrator, reads the output's phase at the tone's quarter periods and sets a 6-bit capacitor code on
+both integrators, then raises DONE. Every figure of the specification is met at the reset code,
+which gives the untrimmed filter.
 
 ```
             +------------------- Gm2 <--------------------+
             |                                             |
  INP/INN --Gm1--> X (C1, CMFB) --Gm3--> Y (C2, CMFB) --+--+--> sf_buf --> OUTP/OUTN
-                                        ^              |
-                                        +----- Gm4 <---+
+        ^ tone (cal_inject)             ^              |     |
+        |                               +----- Gm4 <---+     +--> cal_sample --> decision
+ C1 and C2 are cap_bank: fixed MIM and six switched units on code[5:0]
  IREF, MODE --> bias: cascoded PMOS bank, mode-steered shares, VCM divider, mode buffers
+ CLK, RSTN, CAL --> tune_ctrl (SystemVerilog): code[5:0], tone, strobes, narrow-mode hold --> DONE
 ```
 
 Four identical `gm_cell` transconductors (each with its own common-mode feedback amplifier) and two
-grounded MIM pairs form a two-integrator loop with Q = 0.707. Gm2 is crossed and Gm4 is
-diode-connected. `bias` turns the 10 uA reference into the cells' tail and CMFB currents, and
-`sf_buf` drives the next stage. doc/sizing.rst explains every size.
+grounded capacitor-bank pairs form a two-integrator loop with Q = 0.707. Gm2 is crossed and Gm4 is
+diode-connected. `bias` turns the 10 uA reference into the cells' tail currents, and `sf_buf` drives
+the next stage. The tuning loop adds `cap_bank` on each integrating node side, `cal_inject` on node
+X, `cal_sample` on the output and the logic `tune_ctrl` (rtl/). doc/sizing.rst explains every size.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -28,8 +37,12 @@ diode-connected. `bias` turns the 10 uA reference into the cells' tail and CMFB 
 | INP, INN | in | from the previous stage, common mode VCM +- 20 mV |
 | OUTP, OUTN | out | to 1 pF per side |
 | IREF | in | 10 uA into the pin, flat over temperature |
-| MODE | in | 0 narrow, 1 wide, CMOS levels |
+| MODE | in | 0 narrow, 1 wide, CMOS levels; held narrow by the logic from CAL to DONE |
 | VCM | out | common-mode reference for the previous stage, no load current: 0.708 VDD from an rppd divider, 24.5 kohm source impedance falling past 2.3 MHz (2 pF of MIM), 0.71 of any supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench at tt, bias schematic) |
+| CLK | in | 20 MHz reference from the SoC, CMOS levels, needed only during a calibration |
+| RSTN | in | asynchronous active-low reset of the logic; the code returns to the untrimmed value 29 |
+| CAL | in | a rising edge starts a calibration; it is sampled by CLK, so it stays high for at least three CLK periods. The input must stay below -40 dBFS from CAL until DONE rises, and OUTP and OUTN must carry 1 pF +- 0.1 pF |
+| DONE | out | low from CAL until the code is set and the calibration blocks are off |
 
 One gm_cell is drawn (layout/gm_cell.py, 122 x 105 um), and every bench of the filter simulates its
 extracted netlist. The bias block and the follower are simulated from their schematics. Each figure
