@@ -122,7 +122,9 @@ lock-terms: deps netlist gds model
 	@mkdir -p build/records
 	for corner in $(CORNERS); do signoff sim records/tune.toml lock_terms --corner $$corner; done | tee build/records/lock_terms.txt
 
-# one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, and the drift at the code of a calibration
+# one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, the drift at the code of a calibration,
+# and the calibration at every corner with reltol 1e-4
 tune-records: deps netlist gds model rtl
 	@mkdir -p build/records
 	for bench in tune_input tune_drift; do signoff sim records/tune.toml $$bench --corner tt; done | tee build/records/tune_records.txt
+	signoff sim records/tune.toml tune_fine | tee build/records/tune_fine.txt

@@ -7,7 +7,9 @@ ranges also allow them to cross, so we ran the filter once at five crossings, ou
 bias and sf_buf schematics, each block's shortest bench (ac for the whole signal path and the
 follower, cell_dc for one gm_cell, startup for the bias block) with the cmfb loops and the headroom
 bench, judged against the same limits as the locked rows. It ended in SIGNOFF PASS, and every
-figure below comes from that run.
+figure below comes from that run. It was made on the filter before its last revision (CMFB tails
+with their own bias shares, shorter route estimates, no capacitor banks or calibration blocks) and
+has not been rerun since; the crossings of the calibrated mode come with its next step.
 
 =============  =======  =====  ======  ========
 Crossing       MOS      VDD    Temp    Passives

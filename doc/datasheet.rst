@@ -3,14 +3,15 @@ gigue-biquad datasheet
 
 gigue-biquad is a fully differential second-order gm-C low-pass channel filter for the low-IF
 receiver of an IHP SG13G2 radio SoC. Its cutoff is designed for 5 MHz with a Butterworth response
-(Q = 0.707), untrimmed (4.95 MHz at tt in the ac bench on the extracted gm_cell), and it runs from one 1.2 V supply on the kit's sg13_lv devices. A static MODE pin chooses
-between a low-noise narrow mode for an 80 mVppd input and a wide mode for a 160 mVppd input at the
-same cutoff.
+(Q = 0.707), untrimmed (4.94 MHz at tt in the ac bench on the extracted gm_cell), and it runs from
+one 1.2 V supply on the kit's sg13_lv devices. A MODE pin chooses between a low-noise narrow mode for
+an 80 mVppd input and a wide mode for a 160 mVppd input at the same cutoff. A calibrated mode sets the
+cutoff to 5 MHz against the SoC's 20 MHz clock.
 
 Every figure here names the run that made it and says whether it comes from the extracted gm_cell
 (the drawn cell, Magic extraction, capacitance only), the bias and follower schematics, or the
 Verilog-A model. The specification rows come from ``signoff run signoff/biquad.toml``, which runs the
-extracted gm_cell with the bias and sf_buf schematics and the estimated wire loads between the blocks.
+extracted gm_cell with the schematics of the other blocks and the estimated wire loads between them.
 
 Block diagram
 -------------
@@ -23,9 +24,12 @@ Block diagram
                                           ^              |
                                           +----- Gm4 <---+
    IREF, MODE --> bias: cascoded PMOS bank, mode-steered shares, VCM divider, mode buffers
+   CLK, RSTN, CAL --> tune_ctrl: code to the capacitor banks, tone into X, strobes to the sampler --> DONE
 
 Four equal gm_cell transconductors, each with its own common-mode feedback, and two pairs of
-grounded MIM capacitors form a two-integrator loop. The source follower sf_buf drives the next stage.
+grounded capacitor banks form a two-integrator loop. The source follower sf_buf drives the next
+stage. A tone injector on node X, a phase detector on the output and the logic tune_ctrl make up the
+tuning loop.
 
 Pins
 ----
@@ -37,11 +41,15 @@ VDD, VSS    supply     1.14 to 1.26 V
 INP, INN    in         signal from the previous stage, common mode at VCM +- 20 mV
 OUTP, OUTN  out        to the next stage, up to 1 pF a side
 IREF        in         10 uA into the pin, flat over temperature
-MODE        in         static CMOS level, 0 for narrow and 1 for wide mode
+MODE        in         CMOS level, 0 for narrow and 1 for wide mode; held narrow from CAL to DONE
 VCM         out        common-mode reference for the previous stage, 0.708 VDD, no load current. Source
                        impedance 24.5 kohm, falling past 2.3 MHz (2 pF of MIM). It passes 0.71 of any
                        supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench of
                        signoff/biquad.toml at tt, bias schematic).
+CLK         in         20 MHz reference, CMOS levels, needed only during a calibration
+RSTN        in         asynchronous active-low reset of the logic; the code returns to 29, the untrimmed filter
+CAL         in         a rising edge starts a calibration; sampled by CLK, so high for three CLK periods or more
+DONE        out        low from CAL until the code is set and the calibration blocks are off
 ==========  =========  ====================================================================================
 
 Operating conditions
@@ -56,11 +64,39 @@ Reference current          10 uA into IREF
 Source                     1 kohm a side, common mode from VCM
 Load                       1 pF a side
 Full-scale input           80 mVppd differential (narrow), 160 mVppd (wide)
-Supply power               0.68 mW, wide mode, tt (power bench, extracted gm_cell)
+Supply power               0.65 mW, wide mode, tt (power bench, extracted gm_cell)
 =========================  ==========================================================
 
-The IP holds no logic. MODE is a static pin with an inverter chain in the bias block, so it has no
-RTL, reset sequence or digital flow.
+Calibrated mode
+---------------
+
+Untrimmed, the cutoff follows process and temperature (3.70 to 6.54 MHz over the corners). After
+power-up, and whenever the die may have moved by 2 K (at each receiver wake-up, for example), the SoC
+raises CAL with CLK running. DONE falls, the filter is held in narrow mode, a 5 MHz tone is injected
+into the first integrator, and a successive-approximation search sets a 6-bit code on both
+integrators' capacitor banks. About 16.4 us later DONE rises, the calibration blocks are off (they
+draw leakage only) and CLK may stop. The code then stays frozen, in both modes, until the next
+calibration or RSTN. From CAL until DONE the input must stay below -40 dBFS of the narrow full scale,
+and OUTP and OUTN must carry 1 pF +- 0.1 pF, because the next stage's load is inside the loop.
+
+One calibration from power-up at each corner (tune bench of ``signoff run signoff/biquad.toml``,
+tune_ctrl in d_cosim, extracted gm_cell and the schematics of the other blocks):
+
+==========  ======  ==============  ==============
+Corner      Code    Narrow (MHz)    Wide (MHz)
+==========  ======  ==============  ==============
+tt          28      5.002           5.017
+slow_cold   28      5.035           5.055
+slow_hot    9       4.878           4.871
+fast_cold   54      5.039           5.044
+fast_hot    27      4.943           4.914
+==========  ======  ==============  ==============
+
+The code tracks no temperature. At a calibrated code the cutoff moves -0.29 %/K near -20 C and
+-0.27 to -0.28 %/K near 85 C (``make tune-records``, code 28 at tt, both modes), so a calibration
+holds the cutoff within 5 MHz -+ 3 % for about 2 K of die temperature at the worst corner. A
+4.9 MHz tone at -40 dBFS on the input during a calibration left the code unchanged at tt.
+
 
 Modes
 -----
@@ -79,9 +115,9 @@ the EKV curve at each mode's inversion coefficient.
 =============================  ===========  ===========
 Figure (cell_dc, tt)           Narrow       Wide
 =============================  ===========  ===========
-Gm at zero input               203.0 uS     203.7 uS
-Inversion coefficient          2.36         14.1
-Linear range (Gm down 10 %)    57 mV        127 mV
+Gm at zero input               201.5 uS     202.0 uS
+Inversion coefficient          2.39         14.3
+Linear range (Gm down 10 %)    57 mV        128 mV
 =============================  ===========  ===========
 
 The wide mode's linear range is 2.25 times the narrow mode's at tt, and 2.24 to 2.26 times over the
@@ -107,13 +143,16 @@ Mismatch
 ~~~~~~~~
 
 The offset and cutoff rows above sample 30 mismatch draws. Longer runs, outside CI, give the
-distributions. A 300-sample run of the offset at tt (``make offset-samples``, extracted gm_cell):
+distributions. A 300-sample run of the offset at tt (``make offset-samples``, extracted gm_cell) was
+made on the filter before its last revision, whose CMFB tails had their own bias shares and whose
+route estimates were shorter; it was not rerun. The 30-sample rows above are this revision's.
 
 .. include:: tables/offset_300.rst
 
 .. image:: plots/offset_300.png
 
-A 300-sample run of the cutoff (``make cutoff-samples``, extracted gm_cell) gives a mean of 3.706
+A 300-sample run of the cutoff (``make cutoff-samples``, extracted gm_cell), also of the earlier
+revision, gives a mean of 3.706
 and 3.696 MHz with sigma over mean of 0.33 and 0.27 % at slow_hot, and 6.555 and 6.566 MHz with
 0.44 and 0.34 % at fast_cold (narrow and wide). The window at mean -+ 3 sigma is 3.666 to 6.642 MHz
 against the specification's 3.5 to 7.0 MHz.
@@ -123,7 +162,8 @@ Crossings
 
 The locked corners move process, supply, temperature and passives together. Five crossings of them
 (ff hot at 1.14 V, ss with fast passives and ff with slow passives at both temperatures) were run
-once with ``make crossings`` on the extracted gm_cell, and every row held. The cutoff stays within
+once with ``make crossings`` on the extracted gm_cell of the filter before its last revision, and
+every row held; they were not rerun for this revision. The cutoff stays within
 3.95 to 6.08 MHz there. The figures are in the design notes on the crossings.
 
 Curves
@@ -136,7 +176,8 @@ signoff/biquad.toml``, extracted gm_cell):
 
 HD3 at 1 MHz against input amplitude, from a quarter of full scale to twice full scale, at tt and at
 slow_cold, the corner of the worst HD3. The lines are the Verilog-A model and the markers are the
-transistor filter (extracted gm_cell) at the same corner (``make model-records``):
+transistor filter (extracted gm_cell) at the same corner (``make model-records``, run on the filter
+before its last revision and not rerun; this revision's HD3 rows are in the table above):
 
 .. image:: plots/hd3_amplitude.png
 
@@ -149,7 +190,7 @@ bench, ``signoff run signoff/biquad.toml``, extracted gm_cell):
 
 .. image:: plots/noise.png
 
-Two-tone IM3 with tones at 1.0 and 1.2 MHz, each at full scale, is -44.8 dBc (narrow) and -46.1 dBc
+Two-tone IM3 (``make model-records``, the earlier revision) with tones at 1.0 and 1.2 MHz, each at full scale, is -44.8 dBc (narrow) and -46.1 dBc
 (wide) on the transistor filter (extracted gm_cell) at tt, and -41.9 and -43.5 dBc at slow_cold (``make
 model-records``). With each tone at half of full scale, so that the envelope reaches full scale, it
 is below -54 dBc in both modes at both corners.
@@ -161,19 +202,19 @@ model/ holds a Verilog-A model of the filter. Each gm_cell is an output current 
 its output conductance and capacitances, and the follower is a gain with a cubic term. The
 ``model`` bench fits both at each corner to the transistor cells and compares the model filter's HD3
 with the transistor filter's. At tt (``signoff run signoff/biquad.toml``, fitted to the extracted
-gm_cell and the follower schematic) the fit gives G1 203.0 uS and G3 2136 uA/V^3 in narrow mode, and
-G1 203.7 uS and G3 419 uA/V^3 in wide mode. In wide mode at full scale and 1 MHz the model reads
--49.87 dBc against -50.56 dBc for the transistors, within the specification's 2 dB. The design
+gm_cell and the follower schematic) the fit gives G1 201.5 uS and G3 2098 uA/V^3 in narrow mode, and
+G1 202.0 uS and G3 411 uA/V^3 in wide mode. In wide mode at full scale and 1 MHz the model reads
+-49.96 dBc against -50.44 dBc for the transistors, within the specification's 2 dB. The design
 notes on the model give its equations, its fit and its long records.
 
 Layout
 ------
 
-One gm_cell is drawn with the kit's PCells (layout/gm_cell.py), 121.6 by 105.3 um (``signoff run
-signoff/gm_cell.toml``). The unit pairs are common-centroid with U0 at the centre, the loads and the
-tail pair are interdigitated with dummies, and the substrate ties keep every N+ area within 6 um of
+One gm_cell is drawn with the kit's PCells (layout/gm_cell.py), 123.6 by 123.1 um (``signoff run
+signoff/gm_cell.toml``). The unit pairs are common-centroid in two half-width fingers each with U0 at
+the centre, the loads, the tail pair and the CMFB tails are interdigitated with dummies, and the substrate ties keep every N+ area within 6 um of
 a tie (``make rules``, the project's LU.b measure on the GDS). ``signoff run
 signoff/gm_cell.toml`` passes DRC, LVS and the cell's CMFB phase margin at the five corners. The bias
-block, the follower and the MIM arrays are not drawn yet.
+block, the follower, the capacitor banks and the calibration blocks are not drawn yet.
 
 .. image:: gm_cell.png

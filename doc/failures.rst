@@ -269,3 +269,45 @@ The sampler's first cuts were tried in its own bench and in hand decks of the bl
   a series switch opens it.
 - A 0.5 ns time step decided inputs under about 0.2 mV wrongly, so the bench forces 50 ps steps
   from just before the latch fires.
+
+Calibrated cutoff 7 to 9 % high with no offset
+----------------------------------------------
+
+The first calibrations at the five corners (tune bench, no code offset) set codes 22, 22, 3, 48 and
+21 and read 5.39, 5.43, 5.39, 5.33 and 5.33 MHz in narrow mode (tt, slow_cold, slow_hot, fast_cold,
+fast_hot), all past the 5.15 MHz edge of the row. The plan expected a lock about 1 % from the cutoff.
+In the simulated filter the cells' excess phase adds 1.1 to 2.3 % where the plan expected -2.1 %,
+and the calibration itself (Gm compression at the tone, the search's truncation, the injector's load
+and the sampler's delay) adds another 2.9 to 4.5 % on the .ac lock (``make lock-terms``,
+doc/sizing.rst). A fixed code offset of six, added after the search, brings every corner inside the
+row (4.878 to 5.039 MHz narrow, 4.871 to 5.055 MHz wide). A code step is 1.7 % at the low end of the
+bank and 0.9 % at the high end, so slow_hot, at code 9, keeps the least margin (-2.4 %).
+
+The logic's reset code invisible to the filter
+----------------------------------------------
+
+In the first tune bench the clock started just before CAL, and until then the bridges read every code
+bit and DONE low, so the filter started up at code 0. d_cosim passes on no output that the logic sets
+at time 0 (a logic-only deck read the reset code only once a clock edge or a reset edge came after
+time 0). The clock now runs from the start of the run, as the SoC's reference does, and the bench
+fails when the code before CAL is not the reset code.
+
+Tune bench too slow for CI
+--------------------------
+
+One calibration of the whole filter from power-up took about 15 minutes at tt with the first
+sampler and 16 minutes with the final one, at reltol 1e-3 (one thread, 49,000 time points over
+22 us). Most steps fall at the clock edges, where the logic's outputs switch the calibration blocks.
+Saving only the probed nodes cut the run's memory from 1.3 GB to 90 MB; a 10 ns step ceiling in the
+quiet parts of each period and reltol 1e-3 in place of 1e-4 halved the time (a 3 us stretch moved
+the output by under 40 uV, with no decision changed). The sampler's own bench needs reltol 1e-4 for
+its held nodes, so ``make tune-records`` repeats the calibration at every corner at 1e-4 and compares
+the codes.
+
+Drift record read the same cutoff at every temperature
+------------------------------------------------------
+
+The first drift record (``make tune-records``) set ``temp`` in the control section before each
+``reset``, which reloads the header's ``.temp``, so every temperature read 5.00174 MHz and the script
+printed a drift of zero. The temperature is now set after the reset, and the script fails when a
+series does not move with the temperature.

@@ -28,6 +28,11 @@ DC value behind the pin's 24.5 kohm. OpenVAF compiles the modules into build/mod
 Fit
 ---
 
+The fit, comparison and record figures of this page were made on the filter before its last
+revision, whose CMFB tails had their own bias shares. The present run's fit at tt (``signoff run
+signoff/biquad.toml``) gives G1 201.5 / 202.0 uS, G3 2098 / 411 uA/V^3 and gout 9.4 / 10.3 uS
+(narrow / wide), and model HD3 -49.96 dBc against -50.44 dBc on the transistors (+0.49 dB).
+
 The command bench ``model`` (measure/model.py) runs at the corner that signoff gives it, on the same
 extracted gm_cell and bias and follower schematics as every other bench. For each mode it sweeps one
 gm_cell, fed by the bias block, with its outputs held at VCM (benches/model_cells.sp):

@@ -497,16 +497,29 @@ error sits between 6.6 and 8.6 % over the corners, so no one offset centres ever
 put the calibrated cutoff closest to 5 MHz in the worst case (predicted -2.4 to +1.2 % over both
 modes; five codes would give -0.9 to +2.5 %).
 
-==========  ===========  ===========  ====================  ====================
-Corner      Code, no     Code with    Predicted narrow,     Predicted wide
-            offset       offset 6     MHz                   MHz
-==========  ===========  ===========  ====================  ====================
-tt          22           28           5.000                 5.024
-slow_cold   22           28           5.031                 5.061
-slow_hot    3            9            4.878                 4.881
-fast_cold   48           54           5.036                 5.050
-fast_hot    21           27           4.945                 4.923
-==========  ===========  ===========  ====================  ====================
+==========  ===========  ===========  ==============  ==============  ==============
+Corner      Code, no     Code with    Predicted       Calibrated      Calibrated
+            offset       offset 6     narrow (MHz)    narrow (MHz)    wide (MHz)
+==========  ===========  ===========  ==============  ==============  ==============
+tt          22           28           5.000           5.002           5.017
+slow_cold   22           28           5.031           5.035           5.055
+slow_hot    3            9            4.878           4.878           4.871
+fast_cold   48           54           5.036           5.039           5.044
+fast_hot    21           27           4.945           4.943           4.914
+==========  ===========  ===========  ==============  ==============  ==============
+
+The predicted column is the .ac cutoff at the offset code, read before the sampler's inputs were on
+the outputs. The calibrated columns are the tune bench of ``signoff run signoff/biquad.toml`` with
+the offset in place: every calibration set exactly the predicted code, and the residual is -2.4 to
++0.8 % in narrow mode and -2.6 to +1.1 % in wide mode. One calibration takes 16.4 us from CAL to
+DONE. A 4.9 MHz tone at -40 dBFS on the input left the code at 28 at tt (``make tune-records``).
+
+The noise rows were run once at the calibrated codes of slow_hot (9) and fast_cold (54), at 85 C
+(``signoff sim records/tune.toml noise_codes --corner C --at temp=85 --at code=N``, extracted gm_cell,
+schematics of the other blocks): dynamic range 47.8 / 52.2 dB at slow_hot and 47.5 / 51.8 dB at
+fast_cold (narrow / wide), against 46.9 / 51.4 dB and 48.4 / 52.6 dB at the reset code. The
+integrated noise moves with the cutoff that the code sets (115 / 138 uV at slow_hot, 119 / 145 uV at
+fast_cold), and both stay above the specification's 44 and 50 dB.
 
 Drawn cell (gm_cell)
 --------------------

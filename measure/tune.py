@@ -59,12 +59,12 @@ def preamble(header, cells, title):
     return [f"* {title}", f'.include "{header}"', f'.include "{cells}"', f'.include "{TOP}"']
 
 
-def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6):
+def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6, reltol=1e-3):
     deck = preamble(header, cells, "tune: calibration from power-up, tune_ctrl in d_cosim")
     deck += [
         "* reltol 1e-3 halves the run time; against 1e-4 the output moved by under 40 uV and no decision",
-        "* changed over the first 3 us of a calibration at tt",
-        ".option reltol=1e-3",
+        "* changed over the first 3 us of a calibration at tt (make tune-records compares whole calibrations)",
+        f".option reltol={reltol:g}",
         f".param vdd={vdd} wide={wide} peak={tone_peak} freq={tone_freq}",
         f"VVDD VDD 0 pwl(0 0 {RAMP} {{vdd}})",
         "IREF VDD IREF 10u",
@@ -141,10 +141,12 @@ def ac_deck(header, cells, vdd, code, temps=None):
     ]
     for index, temp in enumerate(temps or [None]):
         suffix = "" if temp is None else f"_{index}"
-        if temp is not None:
-            deck.append(f"set temp = {temp}")
         for mode, wide in (("narrow", 0), ("wide", 1)):
-            deck += [f"alterparam wide={wide}", "reset", "ac dec 100 10k 100meg",
+            deck += [f"alterparam wide={wide}", "reset"]
+            # after the reset, which reloads the header's .temp
+            if temp is not None:
+                deck.append(f"option temp = {temp}")
+            deck += ["ac dec 100 10k 100meg",
                      "let gain_db = db(v(OUTP)-v(OUTN))",
                      f"meas ac dc_{mode}_db find gain_db at=10k",
                      f"let edge = dc_{mode}_db - 3",
@@ -159,6 +161,8 @@ def drift(temps, cutoffs, first, second):
     """Relative change of the cutoff per kelvin between two points of a temperature series, in %/K."""
     if len(temps) != len(cutoffs) or len(temps) < 2:
         raise Failure("a drift needs two or more temperatures, each with a cutoff")
+    if len(set(cutoffs)) == 1:
+        raise Failure("the cutoff is the same at every temperature: the temperature did not reach the simulator")
     span = temps[second] - temps[first]
     if span == 0:
         raise Failure("the two temperatures of a drift are equal")
@@ -196,6 +200,7 @@ def main(argv):
     parser.add_argument("--input-dbfs", type=float, help="a tone on the input during the calibration, in dB of "
                         "the narrow full scale (80 mVppd)")
     parser.add_argument("--input-freq", type=float, default=4.9e6, help="that tone's frequency in Hz")
+    parser.add_argument("--reltol", type=float, default=1e-3, help="the transient's reltol (default 1e-3)")
     parser.add_argument("--temps", type=float, nargs="+", help="after the calibration, the cutoff at these "
                         "temperatures in C at the code it set, and the drift at each end")
     arguments = parser.parse_args(argv)
@@ -209,7 +214,8 @@ def main(argv):
 
     place = folder / "transient"
     peak = 0.0 if arguments.input_dbfs is None else FULL_SCALE_PEAK * 10 ** (arguments.input_dbfs / 20)
-    text = ngspice(transient_deck(header, cells, vdd, arguments.wide, peak, arguments.input_freq), place)
+    text = ngspice(transient_deck(header, cells, vdd, arguments.wide, peak, arguments.input_freq, arguments.reltol),
+                   place)
     log = (place / "run.log").read_text()
     if COSIM_WARNING.search(log):
         raise Failure(f"d_cosim did not run as declared ({COSIM_WARNING.search(log)[0]}); see {place / 'run.log'}")

@@ -329,7 +329,13 @@ def load_specification(config, run, records):
     for spec in config.specs:
         name, row = spec["name"], printed[spec["name"]]
         bench = spec["figure"].split(".", 1)[0]
-        source = MODEL_SOURCE if bench == MODEL_BENCH else run.sources(config.bench_cells(bench))
+        if bench == MODEL_BENCH:
+            source = MODEL_SOURCE
+        elif bench not in config.benches:
+            # a row whose bench is not built yet stands open in signoff/pending
+            source = "no bench yet"
+        else:
+            source = run.sources(config.bench_cells(bench))
         rows.append([f"``{name}``", escape(row["Row"]), escape(row["Limit"]), at_corner(values.get(name, []), typical),
                      escape(row["Worst"]), escape(where_text(row["Where"])), escape(row["Unit"]), source,
                      escape(row["Status"])])

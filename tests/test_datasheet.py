@@ -402,3 +402,19 @@ def test_hd3_record_with_an_unknown_source_fails(tmp_path, capsys):
         "mode,corner,source,amplitude_mvppd,freq_hz,hd3_dbc\nwide,tt,bench,160,1e6,-50\n")
     assert datasheet_main(tmp_path, keep=["hd3"]) == 1
     assert "hd3_sweep.csv:2" in capsys.readouterr().err
+
+
+def test_row_without_a_bench_yet_is_shown_open(tmp_path):
+    run = make_run(tmp_path)
+    config = (tmp_path / "biquad.toml").read_text()
+    config += '\n[[spec]]\nname = "flow_drc"\nfigure = "flow.drc_violations"\nmax = 0\nabout = "routed DRC violations"\n'
+    (tmp_path / "biquad.toml").write_text(config)
+    ABOUT["flow_drc"] = "routed DRC violations"
+    try:
+        write_table(run / "spec", dict(PRINTED, flow_drc=("at most 0", "", "", "", "not measured")))
+        assert datasheet_main(tmp_path, keep=["specification"]) == 0
+    finally:
+        del ABOUT["flow_drc"]
+    rows = table_rows(tmp_path / "doc" / "tables" / "specification.rst")
+    flow = next(row for row in rows if row[0] == "``flow_drc``")
+    assert flow[7] == "no bench yet" and flow[8] == "not measured"

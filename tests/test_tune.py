@@ -101,3 +101,9 @@ def test_drift_needs_two_temperatures():
         tune.drift([27], [5.0], 0, 0)
     with pytest.raises(Failure):
         tune.drift([27, 27], [5.0, 5.1], 0, 1)
+
+
+def test_flat_drift_fails():
+    # a series that ignores the temperature is a run that did not happen
+    with pytest.raises(Failure, match="temperature"):
+        tune.drift([-20, 27, 85], [5.0, 5.0, 5.0], 0, 1)

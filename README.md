@@ -5,7 +5,7 @@ for the low-IF receiver of an IHP SG13G2 radio SoC. It runs from one 1.2 V suppl
 sg13_lv devices. A MODE pin changes the inversion coefficient of every transconductor's input pair:
 narrow mode runs three unit pairs per side in moderate inversion (IC about 2) for low noise, and wide
 mode runs one unit at about twice the tail current in strong inversion (IC about 14) for more than
-twice the linear range at the same Gm (IC @IC_N@ and @IC_W@ in the cell_dc bench at tt, extracted
+twice the linear range at the same Gm (IC 2.39 and 14.3 in the cell_dc bench at tt, extracted
 gm_cell), so one cutoff serves an 80 mVppd and a 160 mVppd input.
 
 Untrimmed, the cutoff follows the process and temperature from about 3.7 to 6.5 MHz. A calibrated
@@ -44,60 +44,86 @@ X, `cal_sample` on the output and the logic `tune_ctrl` (rtl/). doc/sizing.rst e
 | CAL | in | a rising edge starts a calibration; it is sampled by CLK, so it stays high for at least three CLK periods. The input must stay below -40 dBFS from CAL until DONE rises, and OUTP and OUTN must carry 1 pF +- 0.1 pF |
 | DONE | out | low from CAL until the code is set and the calibration blocks are off |
 
-One gm_cell is drawn (layout/gm_cell.py, 122 x 105 um), and every bench of the filter simulates its
-extracted netlist. The bias block and the follower are simulated from their schematics. Each figure
-below says which.
+One gm_cell is drawn (layout/gm_cell.py, 124 x 123 um), and every bench of the filter simulates its
+extracted netlist. The bias block, the follower, the capacitor banks and the calibration blocks are
+simulated from their schematics. Each figure below says which.
 
 ![gm_cell layout](doc/gm_cell.png)
 
 ## Results
 
 The figures come from `signoff run signoff/biquad.toml` with the kit's models: the extracted gm_cell
-(Magic, capacitance only), the bias and sf_buf schematics with junction areas, and the estimated wire
-loads of netlist/biquad.spice between the blocks. The tt columns are at 1.2 V and 27 C (noise at
-85 C). The worst column is over the five locked corners (tt, ss at 1.14 V and ff at 1.26 V, each at
--20 and 85 C, with passives moved with the process). Rows without samples are at the nominal
-device parameters.
+(Magic, capacitance only), the schematics of the other blocks with junction areas, and the
+estimated wire loads of netlist/biquad.spice between the blocks. Every row of the specification is
+measured on `biquad`, the untrimmed filter at the reset code. The tt columns are at 1.2 V and 27 C
+(noise at 85 C). The worst column is over the five locked corners (tt, ss at 1.14 V and ff at
+1.26 V, each at -20 and 85 C, with passives moved with the process). Rows without samples are at the
+nominal device parameters.
 
 | Row | Narrow, tt | Wide, tt | Worst over corners | Limit |
 |---|---|---|---|---|
-| Cutoff (MHz) | 4.95 | 4.96 | 3.70 (slow_hot), 6.57 (fast_cold) | 3.5 to 7.0 |
-| HD3 at 1 MHz, full scale (dBc) | -48.6 | -50.6 | -45.8 narrow, -47.9 wide (slow_cold) | at most -40 |
-| Dynamic range, 1 kHz to 5 MHz at 85 C (dB) | 47.7 | 52.1 | 47.0 narrow, 51.5 wide (ss) | at least 44 and 50 |
-| CMFB phase margin, nodes X and Y (deg) | 83.8, 82.2 | 84.7, 83.2 | 79.8 (fast_cold, node Y, narrow) | at least 55 |
-| Start-up settling (us) | 1.56 | 1.64 | 1.82 (slow_hot) | at most 10 |
-| Passband gain at 1 MHz (dB) | -2.25 | -2.29 | -2.50 (slow_hot) | -6 to 1 |
-| Selectivity, 1 MHz over 25 MHz (dB) | 29.0 | 28.6 | tt only | at least 20 |
-| Supply power (mW) | | 0.68 | tt only | at most 0.9 |
-| Saturation margin, full-scale DC, wide (mV) | | 76.5 | 56.3 (slow_cold), 37.3 (fast_hot) | at least 0 |
-| Model HD3 less transistor HD3, 1 MHz, full scale (dB) | | +0.70 (model -49.87, transistors -50.56) | tt only | within 2 |
+| Cutoff, untrimmed (MHz) | 4.94 | 4.96 | 3.70 (slow_hot), 6.54 (fast_cold) | 3.5 to 7.0 |
+| HD3 at 1 MHz, full scale (dBc) | -48.4 | -50.4 | -45.7 narrow, -47.8 wide (slow_cold) | at most -40 |
+| Dynamic range, 1 kHz to 5 MHz at 85 C (dB) | 47.7 | 52.1 | 46.9 narrow, 51.4 wide (slow_cold) | at least 44 and 50 |
+| CMFB phase margin, nodes X and Y (deg) | 84.4, 82.7 | 85.1, 83.4 | 80.7 (fast_cold) | at least 55 |
+| Start-up settling (us) | 1.00 | 1.08 | 1.28 (slow_hot) | at most 10 |
+| Passband gain at 1 MHz (dB) | -2.21 | -2.27 | -2.08 (fast_cold, least margin), -2.49 (slow_hot, lowest) | -6 to 1 |
+| Selectivity, 1 MHz over 25 MHz (dB) | 29.1 | 29.6 | tt only | at least 20 |
+| Supply power (mW) | | 0.65 | tt only | at most 0.9 |
+| Saturation margin, full-scale DC, wide (mV) | | 76.4 | 56.3 (slow_cold), 37.3 (fast_hot) | at least 0 |
+| Model HD3 less transistor HD3, 1 MHz, full scale (dB) | | +0.49 (model -49.96, transistors -50.44) | tt only | within 2 |
+| Output common-mode excursion at a mode change (mV) | 14.8 (to narrow) | 11.3 (to wide) | 17.6 (fast_cold) | at most 50 |
 
 Rows sampled over mismatch (30 fixed-seed samples each, extracted gm_cell):
 
 | Row | Corners | Narrow | Wide | Limit |
 |---|---|---|---|---|
-| Cutoff, mean - 3 sigma and mean + 3 sigma (MHz) | slow_hot, fast_cold | 3.674, 6.625 | 3.669, 6.620 | 3.5 to 7.0 |
-| Cutoff sigma over mean (%) | slow_hot, fast_cold | 0.28, 0.37 | 0.23, 0.29 | at most 0.7 |
-| Output offset, mean +- 3 sigma, largest magnitude (mV) | tt, slow_cold, fast_hot | 9.1 | 11.9 | at most 30 |
+| Cutoff, mean - 3 sigma and mean + 3 sigma (MHz) | slow_hot, fast_cold | 3.683, 6.575 | 3.681, 6.578 | 3.5 to 7.0 |
+| Cutoff sigma over mean (%) | slow_hot, fast_cold | 0.22, 0.31 | 0.19, 0.23 | at most 0.7 |
+| Output offset, mean +- 3 sigma, largest magnitude (mV) | tt, slow_cold, fast_hot | 9.9 | 13.0 | at most 30 |
 
-A 300-sample run of the cutoff (`make cutoff-samples`, outside CI, extracted gm_cell) gives a mean of
-3.706 and 3.696 MHz with sigma over mean of 0.33 and 0.27 % at slow_hot, and 6.555 and 6.566 MHz with
-0.44 and 0.34 % at fast_cold (narrow and wide). The crossings of process, supply, temperature and
-passives that the locked corners leave out are recorded in doc/crossings.rst, all met. A 300-sample
-run of the offset at tt (`make offset-samples`, extracted gm_cell) gives sigma 3.15 mV (narrow) and
-4.12 mV (wide), so mean -+ 3 sigma stays within 12.4 mV.
+Calibrated mode (the tune bench: one calibration from power-up with tune_ctrl in d_cosim and the MODE
+pin high, then an .ac at the code it set; schematics of the calibration blocks, extracted gm_cell).
+These rows are the project's own: 5 MHz -+ 3 % in both modes, and the calibration at most 25 us.
 
-One cell (cell_dc bench, tt, extracted): Gm 203 uS in narrow and 204 uS in wide mode, IC 2.4 and
-14.1, linear range 57 and 127 mV (2.25 times). The drawn cell alone (`signoff run
-signoff/gm_cell.toml`) passes DRC, LVS and its CMFB row, 77.4 degrees least at fast_cold with each
-output carrying half of node Y, and ends in SIGNOFF PASS. The filter's last `signoff run` also ended
-in SIGNOFF PASS, with every row met at every corner, the model row among them. The planted faults are caught: the unit switches on the wrong mode polarity by
-cutoff_wide, the tail sink typed with its diode's size by cutoff_narrow (it also moves the model's
-fitted G1 from 203 to 128 uS in narrow mode at tt), and the band tie bars drawn without diffusion by
-the project's LU.b measure.
+| Corner | Code | Narrow (MHz) | Wide (MHz) | Calibration time (us) |
+|---|---|---|---|---|
+| tt | 28 | 5.002 | 5.017 | 16.4 |
+| slow_cold | 28 | 5.035 | 5.055 | 16.4 |
+| slow_hot | 9 | 4.878 | 4.871 | 16.4 |
+| fast_cold | 54 | 5.039 | 5.044 | 16.4 |
+| fast_hot | 27 | 4.943 | 4.914 | 16.4 |
 
-Only SIGNOFF PASS is signed off. Anything still open would stand in `signoff/pending`, which CI
-prints. The user's view of the IP, with its curves, is doc/datasheet.rst.
+The least margin is at slow_hot (-2.4 % narrow, -2.6 % wide). A code step is 1.7 % of the cutoff at
+the low end of the bank and 0.9 % at the high end, while the lock's own error moves from 6.6 to 8.6 %
+over the corners, so the fixed code offset of six cannot centre every corner (doc/sizing.rst). The
+sampler's residual offset is 0.11 mV at three sigma of 30 samples at tt (limit 0.4 mV), and with
+CAL low the injector and sampler draw at most 22 nA and 131 nA (fast_hot, leakage).
+
+The code tracks no temperature. At the code of a calibration at tt (28) the cutoff moves -0.29 %/K
+near -20 C and -0.27 to -0.28 %/K near 85 C (`make tune-records`, both modes), so after a
+calibration at the worst corner's -2.4 % about 2 K of die temperature reach the row's edge:
+calibrate at every receiver wake-up, or whenever the die may have moved by 2 K. A 4.9 MHz tone at
+-40 dBFS on the input during a calibration left the code at 28 at tt (same record).
+
+A 300-sample run of the cutoff (`make cutoff-samples`, extracted gm_cell) and of the offset (`make
+offset-samples`) were made on the filter before this revision, whose CMFB tails had their own bias
+shares and whose route estimates were shorter: mean -+ 3 sigma of the cutoff from 3.666 to 6.642 MHz,
+and an offset sigma of 3.15 mV (narrow) and 4.12 mV (wide) at tt. They were not rerun. The crossings
+of process, supply, temperature and passives are recorded in doc/crossings.rst for that filter too.
+
+One cell (cell_dc bench, tt, extracted): Gm 201 uS in narrow and 202 uS in wide mode, IC 2.4 and
+14.3, linear range 57 and 128 mV (2.25 times). The drawn cell alone (`signoff run
+signoff/gm_cell.toml`) passes DRC, LVS and its CMFB row, 78.7 degrees least at fast_cold with each
+output carrying half of node Y, and ends in SIGNOFF PASS. The filter's `signoff run` ends in SIGNOFF
+OPEN: every row of the specification is met at every corner, with the calibrated rows and the
+logic's bench and reset test, and only the logic's OpenROAD flow rows stand open in
+`signoff/pending`. The planted faults are caught: the unit switches on the wrong mode polarity by
+cutoff_wide, the tail sink typed with its diode's size by cutoff_narrow, and the band tie bars drawn
+without diffusion by the project's LU.b measure.
+
+Only SIGNOFF PASS is signed off. What is still open stands in `signoff/pending`, which CI prints.
+The user's view of the IP, with its curves, is doc/datasheet.rst.
 
 ## Model
 
@@ -107,8 +133,16 @@ to sweeps of the extracted cell and the follower schematic and compares the mode
 the transistor filter's in the same run. doc/model.rst gives the equations, the fit and the long
 records (HD3 against amplitude and frequency, two-tone IM3) made with `make model-records`.
 
-The IP holds no logic. MODE is a static pin buffered by an inverter chain in the bias block, so
-there is no RTL bench, reset test, digital flow or logic fault.
+## Logic
+
+rtl/tune_ctrl.sv is the tuning loop's sequencer and search, in synthesisable SystemVerilog. Its
+self-checking testbench (benches/tune_ctrl_tb.sv) runs it around a model of the filter's phase: every
+target code from below 0 to above 63, detector offsets inside and beyond the dead zone, latch noise,
+CAL again during a calibration, RSTN mid-run and CAL with the clock stopped. A reset test
+(benches/tune_ctrl_reset_tb.sv) counts unknown outputs during and after reset. Both run in Icarus
+through `measure/tune_rtl.py` (the tune_rtl bench, rows tune_rtl_failures and
+tune_reset_unknowns, 0 and 0). rtl/tune_cosim.sv wraps it for ngspice's d_cosim. The kit's stock
+OpenROAD flow and the logic's planted fault come with the next step and are listed as open.
 
 ## Commands
 
@@ -130,8 +164,10 @@ prints the open items and its own run time. Runs outside CI, each recorded in do
 | `make model-records` | the model's HD3 and IM3 sweeps with transistor points, doc/model.rst |
 | `make offset-samples` | the 300-sample offset record of the datasheet |
 | `make datasheet` | doc/plots and doc/tables from the last `signoff run` and the records above |
+| `make lock-terms` | the tuning loop's lock split into its terms at the five corners, doc/sizing.rst |
+| `make tune-records` | one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, and the drift of the calibrated cutoff from -20 to 85 C |
 
-CI time, clean-clone run of `.ci/run` on 8 cores: 302 s (2026-12-25, with the extracted gm_cell in every filter bench and the model bench).
+CI time, clean-clone run of `.ci/run` on 8 cores: 1680 s (2026-12-25, with the tune bench at the five corners; two calibration records ran on the same machine for most of it). The tune bench is the critical path at about 20 minutes a corner, against the 15 minutes that the calibrated mode's first cut aimed at for the whole of CI.
 
 ## Tools
 
@@ -145,14 +181,16 @@ CI time, clean-clone run of `.ci/run` on 8 cores: 302 s (2026-12-25, with the ex
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit | at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python 3 with numpy, scipy, matplotlib, pytest, klayout | measurement and layout scripts and their tests |
+| Icarus Verilog 13 | the logic's testbenches, and the logic inside ngspice through d_cosim |
 | GNU make | the build |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics gm_cell, bias and sf_buf, drawn in xschem |
-| netlist/ | `biquad.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad`, wire loads) |
+| xschem/ | leaf schematics gm_cell, bias, sf_buf, cap_bank, cal_inject and cal_sample, drawn in xschem |
+| rtl/ | tune_ctrl and its d_cosim wrapper |
+| netlist/ | `biquad.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad_cal`, `biquad`, wire loads) |
 | model/ | the Verilog-A modules and the model filter's netlist |
 | layout/ | `gm_cell.py`, which draws the cell; `rules.py`, the project's LU.b and wide-metal spacing measure; `plot.py` |
 | benches/ | ngspice testbenches, one per bench of the signoff configurations |
