@@ -122,20 +122,20 @@ CMFB tails        48 / 8, 6 fingers       mirrored from MTD, Itail/4 each, so th
 
 The bias bank sends 25 uA of tail in narrow mode and 55 uA in wide mode (bank shares times the
 cell's 1:2 mirror). The sink's drain sits above its diode's, and the model's output conductance at
-this low current density makes the tail 27.1 uA (narrow) and 55.2 uA (wide) at tt. The cell_dc
+this low current density makes the tail 27.0 uA (narrow) and 55.0 uA (wide) at tt. The cell_dc
 bench reads the tail from a copy of the sink biased at the cell's own itail and tail voltages,
 because the devices of the extracted cell can't be probed. At those currents it reads:
 
 =====================================  ===========  ===========
 Figure (cell_dc, tt)                   Narrow       Wide
 =====================================  ===========  ===========
-Tail current (simulated)               27.1 uA      55.2 uA
-Gm at Vid = 0                          203.0 uS     203.7 uS
-IC that Gm implies (n = 1.22)          2.36         14.1
-IC of the EKV fit to the whole curve   2.27         14.0
-EKV fit error (of the tail current)    1.2 %        0.16 %
-Linear range (Gm down 10 %)            57 mV        127 mV
-Chord Iod/Vid over Gm                  0.962 at     0.970 at
+Tail current (simulated)               27.0 uA      55.0 uA
+Gm at Vid = 0                          201.5 uS     202.0 uS
+IC that Gm implies (n = 1.22)          2.39         14.3
+IC of the EKV fit to the whole curve   2.31         14.2
+EKV fit error (of the tail current)    1.2 %        0.15 %
+Linear range (Gm down 10 %)            57 mV        128 mV
+Chord Iod/Vid over Gm                  0.963 at     0.971 at
                                        60 mV        120 mV
 =====================================  ===========  ===========
 
@@ -147,7 +147,7 @@ nothing to the wide one, so the simulated ratio is 2.04, and the two modes' Gm a
 The wide-mode IC lands at 14.1.
 
 The CMFB loop crosses unity where the DDA's gm, scaled by K and by the two cells on the node, meets
-the node capacitance. The cmfb bench reads 82 to 85 degrees of margin at tt (79.8 least, at
+the node capacitance. The cmfb bench reads 82.7 to 85.1 degrees of margin at tt (80.7 least, at
 fast_cold), so the load-gate pole sits well above the crossing.
 
 Bias block (bias)
@@ -184,9 +184,11 @@ The passband gain of the whole filter is -2.2 dB at tt (ac bench).
 Power
 -----
 
-The power bench reads 0.68 mW in wide mode at tt (limit 0.9 mW): 4 x 55 uA of tail, 4 x 27.5 uA
-of CMFB, 4 x 34 uA of cell diodes (the tail diode of the 1:2 mirror carries half the tail),
-60 uA of followers and about 45 uA of reference, divider and bank diodes.
+The power bench reads 0.65 mW in wide mode at tt (limit 0.9 mW): 4 x 55 uA of tail, 4 x 27.5 uA
+of CMFB (now mirrored from the tail diode, with no diode of its own), 4 x 27.5 uA of tail diodes
+(the diode of the 1:2 mirror carries half the tail), 60 uA of followers and about 45 uA of
+reference, divider and bank diodes. The calibration blocks draw leakage only outside a
+calibration, and about 125 uA more during one.
 
 Cutoff over mismatch
 --------------------
@@ -532,30 +534,31 @@ ring. Every row ends in dummies tied to its supply.
 ==================  =========================================================================
 Group               Arrangement, left to right
 ==================  =========================================================================
-input units         x U2P U1N U0P U0N U2N U1P x: U0 at the centre, the switched units about it
+input units         x U2P U1N U2N U1P U0P U0N U0N U0P U1P U2N U1N U2P x: two half-width fingers a
+                    unit, mirror-symmetric, U0 at the centre
 loads               x LP LN LP LN LN LP LN LP x
 CMFB diodes         x CP CS CS CP x, between the two pass switches
 tail                four equal rows of x T D T T D T T D T x (24 sink and 12 diode fingers)
 DDA pairs           x A1 A2 A2 A1 B1 B2 B2 B1 x, each pair common-centroid
-CMFB tails          x TA TB TA TB CD CD TB TA TB TA x
+CMFB tails          two rows of 8/8 um fingers, x TA TB TA TB TA TB x over x TB TA TB TA TB TA x
 ==================  =========================================================================
 
 Source, drain and gate straps run in Metal1 down or up to horizontal Metal2 tracks, and vertical
 Metal3 columns outside the rings join the tracks of each net. outp, inp and gsp have their columns on
 the left and outn, inn and gsn on the right, and the other nets have one on each side, so the two
 halves see the same neighbours. No line is wide, so the wide-metal spacing rules find nothing to
-measure. The cell is 122 x 105 um.
+measure. The cell is 124 x 123 um.
 
-``signoff run signoff/gm_cell.toml`` passes the kit's DRC and Magic/Netgen LVS (23 devices, the 18
-dummies dropped as shorted) and extracts capacitance only. The extraction puts about 55 fF on each
+``signoff run signoff/gm_cell.toml`` passes the kit's DRC and Magic/Netgen LVS (the dummies dropped
+as shorted) and extracts capacitance only. The extraction puts about 55 fF on each
 output, 140 fF on the tail node and 390 fF on itail. Every extracted device carries
 ``pre_layout=0``, so the kit's model drops its pre-layout allowance for gate overlap and the overlap
 is not counted twice. The filter configuration simulates this extracted netlist in every bench and
 keeps every wire load of ``netlist/biquad.spice``, all of which stand for route between blocks.
 
 The cell's own CMFB row loads each output with its own half of node Y: a cap_cmim of half C2's area,
-155 fF of route, the input gates of one more gm_cell for half of the cells' gates on the node, and
-the follower whole (it can't be halved, and it adds about 5 fF, 0.2 % of the node). It reads 79.7
-degrees at tt and 77.4 degrees least, at fast_cold. The filter's own cmfb row on ``biquad_core``,
-79.8 degrees least, stays the governing one.
+305 fF of route, 130 fF on the cmfb-to-pgate join, the input gates of one more gm_cell for half of the cells' gates on the node, and
+the follower whole (it can't be halved, and it adds about 5 fF, 0.2 % of the node). It reads 78.7
+degrees least, at fast_cold (clean-clone CI run of this revision). The filter's own cmfb row on
+``biquad_core``, 80.7 degrees least, stays the governing one.
 
