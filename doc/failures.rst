@@ -302,7 +302,10 @@ Saving only the probed nodes cut the run's memory from 1.3 GB to 90 MB; a 10 ns 
 quiet parts of each period and reltol 1e-3 in place of 1e-4 halved the time (a 3 us stretch moved
 the output by under 40 uV, with no decision changed). The sampler's own bench needs reltol 1e-4 for
 its held nodes, so ``make tune-records`` repeats the calibration at every corner at 1e-4 and compares
-the codes.
+the codes. Even so, the five calibrations run about 20 minutes each in parallel, and the clean-clone CI
+run took 1680 s (with two calibration records on the same machine), over the 15 minutes aimed at.
+The remaining lever is the trim search on .ac runs that the next step brings, which could take the
+corners' rows while one transient calibration at tt checks the logic in the loop.
 
 Drift record read the same cutoff at every temperature
 ------------------------------------------------------
