@@ -167,7 +167,7 @@ prints the open items and its own run time. Runs outside CI, each recorded in do
 | `make lock-terms` | the tuning loop's lock split into its terms at the five corners, doc/sizing.rst |
 | `make tune-records` | one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, and the drift of the calibrated cutoff from -20 to 85 C |
 
-CI time, clean-clone run of `.ci/run` on 8 cores: 1680 s (2026-12-25, with the tune bench at the five corners; two calibration records ran on the same machine for most of it). The tune bench is the critical path at about 20 minutes a corner, against the 15 minutes that the calibrated mode's first cut aimed at for the whole of CI.
+CI time, clean-clone runs of `.ci/run` on 8 cores: 1680 s and 1875 s (2026-12-25, with the tune bench at the five corners; other calibration runs shared the machine during both). The tune bench is the critical path at about 20 minutes a corner, against the 15 minutes that the calibrated mode's first cut aimed at for the whole of CI.
 
 ## Tools
 
