@@ -5,9 +5,9 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include fixture.spice
-* reset code 29 and the calibration idle, as in biquad
+* reset code 58 and the calibration idle, as in biquad
 xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM cmfb1 pgate1 cmfb2 pgate2 cmfb3 pgate3 cmfb4 pgate4
-+ 0 VDD VDD VDD 0 VDD 0 0 0 0 0 decision biquad_core
++ 0 VDD VDD VDD 0 VDD 0 0 0 0 0 0 0 decision biquad_core
 
 * nodex = 1 opens node X (cells 1 and 2), 0 opens node Y (cells 3 and 4); vac = 1 injects the voltage, 0 the current
 .param vdd=1.2 wide=0 nodex=1 vac=1

@@ -7,20 +7,13 @@ import itertools
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from netlist import Library, NetlistError, kit_cells
+from spice import Failure, environment, existing, ngspice
 
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                    r"no such (vector|device)|is not available|unable to open|could not find|not found|undefined parameter|"
-                    r"too (few|many) parameters|unknown subckt|no circuit loaded")
 VALUE = re.compile(r"^@(\S+)\[(vsat|ids)\]\s*=\s*(\S+)\s*$", re.I)
-
-
-class Failure(Exception):
-    pass
 
 
 def main():
@@ -61,20 +54,6 @@ def volts(text, name):
     return values
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise Failure(f"${name} is not set (signoff sets it for a command bench)")
-    return value
-
-
-def existing(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise Failure(f"the {what} {path} is missing")
-    return path.resolve()
-
-
 def run(arguments):
     header = existing(environment("SIGNOFF_HEADER"), "header")
     netlist = existing(environment("SIGNOFF_NETLIST"), "netlist")
@@ -113,17 +92,8 @@ def run(arguments):
         raise Failure(f"{netlist} holds {len(devices)} MOS under the fixture, fewer than the {expected} of the schematics")
 
     # Simulation
-    deck = folder / "headroom.sp"
-    deck.write_text(deck_text(header, netlist, top, fixture, devices, points))
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, errors="replace")
-    except OSError as error:
-        raise Failure(f"ngspice can't be started: {error.strerror}") from None
-    (folder / "headroom.log").write_text(done.stdout + "\n* stderr\n" + done.stderr)
-    problems = [line.strip() for line in (done.stdout + "\n" + done.stderr).split("\n") if ERRORS.search(line)]
-    if problems or done.returncode:
-        raise Failure(f"ngspice failed ({problems[0] if problems else f'exit code {done.returncode}'}); see {folder / 'headroom.log'}")
-    if re.search(r"(?i)transient op", done.stdout + done.stderr):
+    text = ngspice(deck_text(header, netlist, top, fixture, devices, points), folder, name="headroom")
+    if re.search(r"(?i)transient op", (folder / "headroom.log").read_text()):
         print("headroom: an operating point needed ngspice's transient fallback", file=sys.stderr)
 
     # Switches and logic, by drawn length
@@ -136,7 +106,7 @@ def run(arguments):
         print(f"left out as switches or logic: {len(devices) - len(measured)} devices of L at most {arguments.switch_length:g} m")
 
     # Margins
-    results = values(done.stdout, devices, len(points))
+    results = values(text, devices, len(points))
     margins, worst = [], None
     for point, found in zip(points, results):
         conducting = [(found[device.probe]["vsat"], device) for device in measured if abs(found[device.probe]["ids"]) > arguments.min_current]

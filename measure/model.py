@@ -3,13 +3,12 @@
 
 import argparse
 import math
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import model_fit
-from headroom import ERRORS, Failure, environment, existing
+from spice import Failure, ngspice, printed
+from spice import setting as spice_setting
 from waveform import MeasureError, Record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,55 +25,11 @@ FULL_SCALE_PEAK = {"narrow": 0.02, "wide": 0.04}
 MODES = ("narrow", "wide")
 PERIODS = 4
 SETTLE = 2e-6
-PRINTED = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*(\S+)\s*$")
 
 
 def setting():
-    """Header, cells and work folder of this corner, as signoff gives them."""
-    header = existing(environment("SIGNOFF_HEADER"), "header")
-    cells = existing(environment("SIGNOFF_NETLIST"), "netlist")
-    folder = Path(environment("SIGNOFF_DIR"))
-    if not folder.is_dir():
-        raise Failure(f"the work folder {folder} is missing")
-    # the configuration's spice.osdi loads these; a missing one would only show as an unknown model
-    for path in OSDI:
-        existing(path, "compiled model (make model)")
-    return header, cells, folder.resolve()
-
-
-def ngspice(deck, folder):
-    """Runs one deck in its own folder and returns what it printed."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.sp"
-    path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, errors="replace")
-    except OSError as error:
-        raise Failure(f"ngspice can't be started: {error.strerror}") from None
-    text = done.stdout + "\n* stderr\n" + done.stderr
-    (folder / "run.log").write_text(text)
-    problems = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
-    if problems or done.returncode:
-        raise Failure(f"ngspice failed ({problems[0] if problems else f'exit code {done.returncode}'}); see {folder / 'run.log'}")
-    return done.stdout
-
-
-def printed(text, names, where):
-    values = {}
-    for line in text.split("\n"):
-        if match := PRINTED.match(line):
-            values[match[1].lower()] = match[2]
-    result = {}
-    for name in names:
-        if name not in values:
-            raise Failure(f"{where}: ngspice printed no {name}")
-        try:
-            result[name] = float(values[name])
-        except ValueError:
-            raise Failure(f"{where}: ngspice printed {name} = {values[name]!r}, which is no number") from None
-        if not math.isfinite(result[name]):
-            raise Failure(f"{where}: {name} = {values[name]}")
-    return result
+    """Header, cells and work folder of this corner; the configuration's spice.osdi loads the compiled model."""
+    return spice_setting([(path, "compiled model (make model)") for path in OSDI])
 
 
 def characterise(header, cells, folder, mode):

@@ -1,6 +1,8 @@
 * gigue-biquad top levels: biquad_core with every CMFB loop open at its cmfb/pgate pair, biquad_cal with the
 * loops closed and the tuning loop's pins brought out, and biquad, the untrimmed filter at the reset code
 
+.include "detector.spice"
+
 * integrating cap sides at the reset code, global so that the model filter uses the same: C1 = 2 C2 for
 * Q = 0.707, C1 trimmed so that mean -+ 3 sigma of the untrimmed cutoff at slow_hot and fast_cold leave
 * equal margins to the window, wire and device loads counted
@@ -17,7 +19,7 @@ XC a vss cparasitic c={10f + 2f*route}
 
 .subckt biquad_core VDD VSS INP INN OUTP OUTN IREF MODE VCM
 + cmfb1 pgate1 cmfb2 pgate2 cmfb3 pgate3 cmfb4 pgate4
-+ code5 code4 code3 code2 code1 code0 calen tone sample latch swap decision
++ code6 code5 code4 code3 code2 code1 code0 clear calen tone sample latch swap decision
 
 * bias, mode buffers (held narrow while calen is high) and VCM
 xbias VDD VSS IREF MODE mode_buf moden_buf VCM itail1 itail2 itail3 itail4 isf calen ical isam bias
@@ -31,17 +33,19 @@ xgm3 VDD VSS xp xn yp yn VCM itail3 mode_buf moden_buf cmfb3 pgate3 gm_cell
 xgm4 VDD VSS yn yp yp yn VCM itail4 mode_buf moden_buf cmfb4 pgate4 gm_cell
 
 * integrating caps, one grounded bank per side, all on one code
-xc1p VDD VSS xp code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_scale=1
-xc1n VDD VSS xn code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_scale=1
-xc2p VDD VSS yp code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
-xc2n VDD VSS yn code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
+xc1p VDD VSS xp clear code0 code1 code2 code3 code4 code5 code6 cap_bank side={c1side} unit_scale=1
+xc1n VDD VSS xn clear code0 code1 code2 code3 code4 code5 code6 cap_bank side={c1side} unit_scale=1
+xc2p VDD VSS yp clear code0 code1 code2 code3 code4 code5 code6 cap_bank side={c2side} unit_scale={c2units}
+xc2n VDD VSS yn clear code0 code1 code2 code3 code4 code5 code6 cap_bank side={c2side} unit_scale={c2units}
 
 * calibration tone into node X, taken from xn while the tone is high, so that the output's sample at a
 * quarter period after the tone's rise exceeds the one at three quarters when the filter is too fast
 xinj VDD VSS xn xp ical tone calen cal_inject
 
-* phase detector on the output: samples at a quarter and three quarters of the tone's period
-xsam VDD VSS OUTP OUTN isam calen sample latch swap decision cal_sample
+* phase detector on a replica of the output follower, so that the next stage's load stays out of the lock:
+* samples at a quarter and three quarters of the tone's period
+xfol VDD VSS yp yn fp fn isf calen cal_follower
+xdet VDD VSS fp fn isam calen sample latch swap decision detector
 
 xbuf VDD VSS yp yn OUTP OUTN isf sf_buf
 
@@ -71,6 +75,10 @@ xwp4 pgate4 VSS wire_load route=60
 xwiref IREF VSS wire_load route=100
 
 * the code runs to the four banks, the calibration controls to their blocks
+xwc6 code6 VSS wire_load route=300
+xwclear clear VSS wire_load route=300
+xwfp fp VSS wire_load route=50
+xwfn fn VSS wire_load route=50
 xwc0 code0 VSS wire_load route=300
 xwc1 code1 VSS wire_load route=300
 xwc2 code2 VSS wire_load route=300
@@ -88,13 +96,14 @@ xwisam isam VSS wire_load route=150
 .ends biquad_core
 
 .subckt biquad_cal VDD VSS INP INN OUTP OUTN IREF MODE VCM
-+ code5 code4 code3 code2 code1 code0 calen tone sample latch swap decision
++ code6 code5 code4 code3 code2 code1 code0 clear calen tone sample latch swap decision
 xcore VDD VSS INP INN OUTP OUTN IREF MODE VCM cmfb1 cmfb1 cmfb2 cmfb2 cmfb3 cmfb3 cmfb4 cmfb4
-+ code5 code4 code3 code2 code1 code0 calen tone sample latch swap decision biquad_core
++ code6 code5 code4 code3 code2 code1 code0 clear calen tone sample latch swap decision biquad_core
 .ends biquad_cal
 
-* The untrimmed filter: the reset code 29 (011101) and the calibration idle, tied at the blocks' own input
-* inverters, as tune_ctrl holds them in reset
+* The untrimmed filter: the reset code 58 (0111010) with clear low and the calibration idle, tied at the
+* blocks' own input inverters, as tune_ctrl holds them after reset
 .subckt biquad VDD VSS INP INN OUTP OUTN IREF MODE VCM
-xcal VDD VSS INP INN OUTP OUTN IREF MODE VCM VSS VDD VDD VDD VSS VDD VSS VSS VSS VSS VSS decision biquad_cal
+xcal VDD VSS INP INN OUTP OUTN IREF MODE VCM VSS VDD VDD VDD VSS VDD VSS VSS VSS VSS VSS VSS VSS decision
++ biquad_cal
 .ends biquad

@@ -1,64 +1,79 @@
 #!/usr/bin/env python3
 """The tuning loop's lock point from .ac runs of the filter at every code, split into its terms (command bench).
 
-A current into node X at the tone and its odd harmonics gives the response at Y and at the output. The
-sampler's difference of the samples at a quarter and three quarters of a period is then, for a square tone,
-the sum over odd k of (8 / pi k) |H(k f)| sin(k pi / 2 + phase), and the lock is the code where it crosses
-zero. Taking Y's fundamental alone, then the output's fundamental, then every harmonic, splits the lock's
-error from 5 MHz into the cells' output conductance and C1/C2, the follower's pole, and the tone's
-harmonics. Gm compression and the sampler's own delay are left to the transient calibration."""
+A current into node X at the tone and its odd harmonics gives the response at Y and at the replica
+follower's output, which the detector samples. The difference of the samples at a quarter and three
+quarters of a period is then, for a square tone, the sum over odd k of (8 / pi k) |H(k f)| sin(k pi / 2 +
+phase), and the lock is the code where it crosses zero. Taking Y's fundamental alone, then the replica's
+fundamental, then every harmonic, splits the lock's error from 5 MHz into the cells' output conductance and
+C1/C2, the follower's pole, and the tone's harmonics. Gm compression, the search's truncation and the
+detector's own delay are left to the transient calibration. The calibration blocks are on for the response
+(the replica's sinks need calen), and a DC probe current takes back the injector's, which a static tone
+leaves on one side of X."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
-from headroom import Failure  # noqa: E402
-from model import ngspice, printed, setting  # noqa: E402
+from spice import Failure, ngspice, printed, setting, supply  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "netlist" / "biquad.spice"
 TONE = 5e6
 HARMONICS = 13
-CODES = 64
-TERMS = {"y_fundamental": ("y", 1), "output_fundamental": ("o", 1), "output_square": ("o", HARMONICS)}
+BITS = 7
+CODES = 2 ** BITS
+TARGET_MHZ = 5.0
+TERMS = {"y_fundamental": ("y", 1), "replica_fundamental": ("r", 1), "replica_square": ("r", HARMONICS)}
 
 
-def circuit(header, cells, vdd, title):
+def circuit(header, cells, vdd, title, calibrating):
+    enable = "VDD" if calibrating else "0"
     return [
         f"* {title}", f'.include "{header}"', f'.include "{cells}"', f'.include "{TOP}"',
-        f".param vdd={vdd} wide=0 " + " ".join(f"b{bit}=0" for bit in range(6)),
+        f".param vdd={vdd} wide=0 idc=0 " + " ".join(f"b{bit}=0" for bit in range(BITS)),
         "VVDD VDD 0 {vdd}", "IREF VDD IREF 10u", "VMODE SMODE 0 {wide*vdd}", "RMODE SMODE MODE 1k",
         "VINP SINP VCM dc 0 ac {1-probe}", "VINN SINN VCM dc 0 ac {1-probe} 180",
         "RINP SINP INP 1k", "RINN SINN INN 1k", "COUTP OUTP 0 1p", "COUTN OUTN 0 1p",
-        *[f"VB{bit} c{bit} 0 {{b{bit}*vdd}}" for bit in range(6)],
-        "xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM c5 c4 c3 c2 c1 c0 0 0 0 0 0 dec biquad_cal",
+        *[f"VB{bit} c{bit} 0 {{b{bit}*vdd}}" for bit in range(BITS)],
+        "xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM " + " ".join(f"c{bit}" for bit in reversed(range(BITS)))
+        + f" 0 {enable} 0 0 0 0 dec biquad_cal",
         "* differential probe current into node X, a measurement source of the bench",
-        "IX xdut.xcore.xn xdut.xcore.xp dc 0 ac {probe}",
+        "IX xdut.xcore.xn xdut.xcore.xp dc {idc} ac {probe}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
     ]
 
 
 def code_lines(code):
-    return [f"alterparam b{bit}={code >> bit & 1}" for bit in range(6)]
+    return [f"alterparam b{bit}={code >> bit & 1}" for bit in range(BITS)]
 
 
 def response_deck(header, cells, vdd):
-    """Y and output per unit current into X at the tone's first HARMONICS multiples, every code."""
-    lines = circuit(header, cells, vdd, "lock_terms: response to a current into node X, narrow mode")
+    """Y and the replica's output per unit current into X at the tone's first HARMONICS multiples, every
+    code, with the calibration blocks on and Y's DC offset from the static tone taken back first."""
+    lines = circuit(header, cells, vdd, "lock_terms: response to a current into node X, narrow mode", True)
     lines[4] += " probe=1"
+    # Y's DC offset from a current into X does not depend on the code, so one cancellation serves all
+    lines += ["op", "let offset0 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
+              "alterparam idc=1u", "reset", "op", "let offset1 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
+              "let cancel = -1u * offset0 / (offset1 - offset0)", "alterparam idc=$&cancel", "reset", "op",
+              "let static_tone_offset_mv = 1e3 * offset0",
+              "let cancelled_offset_mv = 1e3 * (v(xdut.xcore.yp)-v(xdut.xcore.yn))",
+              "print static_tone_offset_mv cancelled_offset_mv"]
     for code in range(CODES):
-        lines += code_lines(code) + ["reset", f"ac lin {HARMONICS} {TONE:g} {HARMONICS * TONE:g}",
-                                     "let y = v(xdut.xcore.yp)-v(xdut.xcore.yn)", "let o = v(OUTP)-v(OUTN)",
-                                     f"wrdata response_{code}.txt y o"]
+        lines += code_lines(code) + [
+            "reset", f"ac lin {HARMONICS} {TONE:g} {HARMONICS * TONE:g}",
+            "let y = v(xdut.xcore.yp)-v(xdut.xcore.yn)", "let r = v(xdut.xcore.fp)-v(xdut.xcore.fn)",
+            f"wrdata response_{code}.txt y r"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def cutoff_deck(header, cells, vdd, codes):
-    lines = circuit(header, cells, vdd, "lock_terms: cutoff at the codes around each lock")
+    """The untrimmed filter's cutoff at each code, calibration blocks off."""
+    lines = circuit(header, cells, vdd, "lock_terms: cutoff at every code", False)
     lines[4] += " probe=0"
     for code in codes:
         lines += code_lines(code)
@@ -81,7 +96,7 @@ def read_response(path):
     expected = TONE * np.arange(1, HARMONICS + 1)
     if not np.allclose(rows[:, 0], expected, rtol=1e-6):
         raise Failure(f"{path}: the frequencies are not the tone's multiples")
-    return {"y": rows[:, 1] + 1j * rows[:, 2], "o": rows[:, 3] + 1j * rows[:, 4]}
+    return {"y": rows[:, 1] + 1j * rows[:, 2], "r": rows[:, 3] + 1j * rows[:, 4]}
 
 
 def detector(response, harmonics):
@@ -111,17 +126,31 @@ def interpolate(table, code):
     return table[low] * (1 - share) + table[high] * share
 
 
+def target(table, frequency=TARGET_MHZ):
+    """Fractional code at which a cutoff falling with the code passes the frequency."""
+    codes = sorted(table)
+    values = np.array([table[code] for code in codes])
+    if np.any(np.diff(values) >= 0):
+        raise Failure("the cutoff does not fall at every code step")
+    if not values[-1] < frequency < values[0]:
+        raise Failure(f"{frequency} MHz lies outside the bank's {values[-1]:.4g} to {values[0]:.4g} MHz")
+    index = int(np.flatnonzero(values > frequency)[-1])
+    return codes[index] + (values[index] - frequency) / (values[index] - values[index + 1])
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
     header, cells, folder = setting()
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        raise Failure("$SIGNOFF_VDD is not set to a number") from None
+    vdd = supply()
 
     place = folder / "response"
-    ngspice(response_deck(header, cells, vdd), place)
+    text = ngspice(response_deck(header, cells, vdd), place)
+    offsets = printed(text, ["static_tone_offset_mv", "cancelled_offset_mv"], place / "run.log")
+    if abs(offsets["cancelled_offset_mv"]) > 0.05 * abs(offsets["static_tone_offset_mv"]) + 0.1:
+        raise Failure(f"the probe left {offsets['cancelled_offset_mv']:.3g} mV of the static tone's offset on Y")
+    for name, value in offsets.items():
+        print(f"{name} = {value:.4g}")
     responses = [read_response(place / f"response_{code}.txt") for code in range(CODES)]
 
     locks = {}
@@ -129,15 +158,17 @@ def main(argv):
         locks[term] = crossing([detector(response[node], harmonics) for response in responses])
         print(f"lock_code_{term} = {locks[term]:.4g}")
 
-    codes = sorted({code for lock in locks.values() for code in (int(np.floor(lock)), int(np.floor(lock)) + 1)
-                    if 0 <= code < CODES})
+    codes = list(range(CODES))
     place = folder / "cutoff"
     names = [f"cutoff_{mode}_{code}" for code in codes for mode in ("narrow", "wide")]
     values = printed(ngspice(cutoff_deck(header, cells, vdd, codes), place), names, place / "run.log")
     for mode in ("narrow", "wide"):
         table = {code: values[f"cutoff_{mode}_{code}"] / 1e6 for code in codes}
+        print(f"target_code_{mode} = {target(table):.4g}")
         for term, lock in locks.items():
             print(f"cutoff_{mode}_mhz_{term} = {interpolate(table, lock):.5g}")
+        with open(folder / f"cutoff_{mode}.txt", "w") as record:
+            record.write("code cutoff_mhz\n" + "".join(f"{code} {table[code]:.6g}\n" for code in codes))
 
 
 if __name__ == "__main__":

@@ -4,16 +4,18 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../benches/fixture.spice
-.param code=29
-.param b5={floor(code/32)} b4={floor(code/16)-2*floor(code/32)} b3={floor(code/8)-2*floor(code/16)}
-.param b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
+.param code=58
+.param b6={floor(code/64)} b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
+.param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
+.param b0={code-2*floor(code/2)}
+VB6 c6 0 {b6*vdd}
 VB5 c5 0 {b5*vdd}
 VB4 c4 0 {b4*vdd}
 VB3 c3 0 {b3*vdd}
 VB2 c2 0 {b2*vdd}
 VB1 c1 0 {b1*vdd}
 VB0 c0 0 {b0*vdd}
-xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM c5 c4 c3 c2 c1 c0 0 0 0 0 0 dec biquad_cal
+xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM c6 c5 c4 c3 c2 c1 c0 0 0 0 0 0 0 dec biquad_cal
 
 .param vdd=1.2 wide=0
 VVDD VDD 0 {vdd}

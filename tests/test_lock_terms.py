@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "records"))
 sys.path.insert(0, str(ROOT / "measure"))
 import lock_terms  # noqa: E402
-from headroom import Failure  # noqa: E402
+from spice import Failure  # noqa: E402
 
 
 def lowpass(f0, q, harmonics=lock_terms.HARMONICS):
@@ -46,12 +46,34 @@ def test_harmonics_match_brute_force():
 
 
 def test_square_tone_moves_the_lock():
-    codes = np.arange(64)
-    f0 = 5e6 * 1.034 / (0.65 + 0.012 * codes)
+    codes = np.arange(128)
+    f0 = 5e6 * 1.034 / (0.65 + 0.006 * codes)
     fundamental = lock_terms.crossing([lock_terms.detector(lowpass(f, 0.707), 1) for f in f0])
     square = lock_terms.crossing([lock_terms.detector(lowpass(f, 0.707), 13) for f in f0])
-    assert 5e6 * 1.034 / (0.65 + 0.012 * fundamental) == pytest.approx(5e6, rel=2e-3)
+    assert 5e6 * 1.034 / (0.65 + 0.006 * fundamental) == pytest.approx(5e6, rel=2e-3)
     assert square != pytest.approx(fundamental, abs=0.5)
+
+
+def test_target_code_where_the_cutoff_passes_5_mhz():
+    table = {code: 7.0 - 0.02 * code for code in range(128)}
+    assert lock_terms.target(table) == pytest.approx(100.0)
+    table = {code: 6.0 - 0.01 * code for code in range(128)}
+    assert lock_terms.target(table) == pytest.approx(100.0)
+    assert lock_terms.target(table, 5.5) == pytest.approx(50.0)
+
+
+def test_target_outside_the_bank_fails():
+    with pytest.raises(Failure, match="outside"):
+        lock_terms.target({code: 4.0 - 0.01 * code for code in range(128)})
+    with pytest.raises(Failure, match="outside"):
+        lock_terms.target({code: 8.0 - 0.01 * code for code in range(128)})
+
+
+def test_target_needs_a_falling_cutoff():
+    table = {code: 7.0 - 0.02 * code for code in range(128)}
+    table[60] = table[59]
+    with pytest.raises(Failure, match="fall"):
+        lock_terms.target(table)
 
 
 def test_crossing_interpolates():
@@ -76,15 +98,15 @@ def test_interpolate_between_codes():
 def test_response_file(tmp_path):
     path = tmp_path / "response_0.txt"
     rows = [f"{lock_terms.TONE * k:.6e} {k:.3e} {-k:.3e} {2 * k:.3e} {0.5:.3e}" for k in range(1, 14)]
-    path.write_text("frequency y y o o\n" + "\n".join(rows) + "\n")
+    path.write_text("frequency y y r r\n" + "\n".join(rows) + "\n")
     data = lock_terms.read_response(path)
     assert data["y"][2] == pytest.approx(3 - 3j)
-    assert data["o"][0] == pytest.approx(2 + 0.5j)
+    assert data["r"][0] == pytest.approx(2 + 0.5j)
 
 
 def test_garbled_response_file_fails(tmp_path):
     path = tmp_path / "response_0.txt"
-    path.write_text("frequency y y o o\n5e6 1 2 3\n")
+    path.write_text("frequency y y r r\n5e6 1 2 3\n")
     with pytest.raises(Failure):
         lock_terms.read_response(path)
     with pytest.raises(Failure):
