@@ -7,14 +7,15 @@ module tune_ctrl_reset_tb;
     logic rst_n;
     logic cal = 1'b0;
     logic decision = 1'b0;
-    logic [5:0] code;
-    logic done, calen, tone, sample, latch, swap;
+    logic [6:0] code;
+    logic clear, done, calen, tone, sample, latch, swap, clamped;
     bit watching = 1'b0;
     int unknowns = 0;
 
     tune_ctrl control (
-        .clk(clk), .rst_n(rst_n), .cal(cal), .decision(decision), .code(code), .done(done),
-        .calen(calen), .tone(tone), .sample(sample), .latch(latch), .swap(swap)
+        .clk(clk), .rst_n(rst_n), .cal(cal), .decision(decision), .code(code), .clear(clear),
+        .done(done), .calen(calen), .tone(tone), .sample(sample), .latch(latch), .swap(swap),
+        .clamped(clamped)
     );
 
     always #(CLOCK_PERIOD / 2) clk = !clk;
@@ -25,16 +26,19 @@ module tune_ctrl_reset_tb;
     // Each output on its own: an XOR of a concatenation would hide one unknown behind another
     task automatic count();
         if ((^code) === 1'bx) unknowns++;
+        if ((^clear) === 1'bx) unknowns++;
         if ((^done) === 1'bx) unknowns++;
         if ((^calen) === 1'bx) unknowns++;
         if ((^tone) === 1'bx) unknowns++;
         if ((^sample) === 1'bx) unknowns++;
         if ((^latch) === 1'bx) unknowns++;
         if ((^swap) === 1'bx) unknowns++;
+        if ((^clamped) === 1'bx) unknowns++;
     endtask
 
     always @(posedge clk) if (watching) count();
-    always @(code or done or calen or tone or sample or latch or swap) if (watching) count();
+    always @(code or clear or done or calen or tone or sample or latch or swap or clamped)
+        if (watching) count();
 
     task automatic pulse_cal();
         @(posedge clk);

@@ -1,9 +1,11 @@
 `timescale 1ns / 1ps
 
-// One input and one output vector, because vlnggen reorders separate ports
+// One input and one output vector, because vlnggen reorders separate ports. Both are MSB first:
+// pins_in is clk, rst_n, cal, decision, and pins_out is code[6:0], clear, done, calen, tone, sample,
+// latch, swap, clamped.
 module tune_cosim (
     input  logic [3:0]  pins_in,
-    output logic [11:0] pins_out
+    output logic [14:0] pins_out
 );
     // An adc_bridge reports an unknown between in_low and in_high, and 0 to x to 1 would make two
     // rising clock edges, so an unknown input is read as 0.
@@ -18,12 +20,14 @@ module tune_cosim (
         .rst_n(rst_n),
         .cal(cal),
         .decision(decision),
-        .code(pins_out[11:6]),
-        .done(pins_out[5]),
-        .calen(pins_out[4]),
-        .tone(pins_out[3]),
-        .sample(pins_out[2]),
-        .latch(pins_out[1]),
-        .swap(pins_out[0])
+        .code(pins_out[14:8]),
+        .clear(pins_out[7]),
+        .done(pins_out[6]),
+        .calen(pins_out[5]),
+        .tone(pins_out[4]),
+        .sample(pins_out[3]),
+        .latch(pins_out[2]),
+        .swap(pins_out[1]),
+        .clamped(pins_out[0])
     );
 endmodule

@@ -1,63 +1,65 @@
 `timescale 1ns / 1ps
 
 // Sequencer and successive-approximation search of the cutoff tuning loop. A rising CAL turns the
-// calibration blocks on and starts a square tone at CLK / 4 with the sampler's strobes, and after
-// START_PERIODS tone periods the capacitor code is searched from the MSB down. Each bit's trial code
-// settles for SETTLE_PERIODS tone periods and the bit follows the majority of DECISIONS latch
-// decisions, with the swapped ones undone. CODE_OFFSET is then added, the calibration blocks turn
-// off and DONE rises one tone period later.
+// calibration blocks on, closes every bank unit for the first tone period and runs a square tone at
+// CLK / 4 with the sampler's strobes; after START_PERIODS tone periods the 7-bit code is searched
+// from the MSB down, each trial settling for SETTLE_PERIODS before its bit follows the first five of
+// at most nine decisions to agree. The truncated result is corrected in proportion one tone period
+// after the calibration blocks turn off, and DONE rises DONE_WAIT clock periods after they do.
 module tune_ctrl #(
-    parameter logic [5:0] RESET_CODE = 6'd29,
-    // The lock sits 6.6 to 8.6 % above 5 MHz over the corners; six codes centre it (doc/sizing.rst).
-    parameter int CODE_OFFSET = 6,
-    parameter int START_PERIODS = 8,
+    parameter logic [6:0] RESET_CODE = 7'd58,
+    parameter int START_PERIODS = 4,
     parameter int SETTLE_PERIODS = 3,
-    parameter int DECISIONS = 9
+    // Correction c = s + ((K (s + N0) + H + 512) >> 10). Placeholders until the lock terms are measured.
+    parameter int K = 72,
+    parameter int N0 = 108,
+    parameter int H = 550,
+    parameter int DONE_WAIT = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal,
     input  logic       decision,
-    output logic [5:0] code,
+    output logic [6:0] code,
+    output logic       clear,
     output logic       done,
     output logic       calen,
     output logic       tone,
     output logic       sample,
     output logic       latch,
-    output logic       swap
+    output logic       swap,
+    output logic       clamped
 );
-    localparam int BIT_PERIODS = SETTLE_PERIODS + DECISIONS;
-    localparam int LONGEST_WAIT = START_PERIODS > BIT_PERIODS ? START_PERIODS : BIT_PERIODS;
-    localparam int PERIOD_WIDTH = $clog2(LONGEST_WAIT + 1);
-    localparam int VOTE_WIDTH = $clog2(DECISIONS + 1);
+    localparam int AGREE = 5;
+    localparam int LAST_READ = SETTLE_PERIODS + 2 * AGREE - 1;
+    localparam int LONGEST_COUNT = START_PERIODS > LAST_READ ? START_PERIODS : LAST_READ;
+    localparam int PERIOD_WIDTH = $clog2(LONGEST_COUNT + 1);
+    // The corrected code is loaded one tone period after calen falls
+    localparam int CORRECTION_CYCLE = 4;
+    localparam int CYCLE_WIDTH = $clog2(DONE_WAIT + 1);
+
+    if (DONE_WAIT < CORRECTION_CYCLE) begin : done_wait_too_short
+        $error("DONE_WAIT must cover the correction, at least %0d clock periods", CORRECTION_CYCLE);
+    end
+    if (START_PERIODS < 2) begin : start_too_short
+        $error("START_PERIODS must hold clear for a tone period, at least 2");
+    end
 
     typedef enum logic [1:0] {IDLE, START, SEARCH, FINISH} state_t;
 
     state_t state;
-    logic cal_meta, cal_sync, cal_seen;
+    logic cal_meta, cal_sync, cal_seen, cal_taken;
+    logic clearing, finished;
     logic [1:0] phase;
     logic [PERIOD_WIDTH-1:0] periods;
     logic [2:0] bit_index;
-    logic [VOTE_WIDTH-1:0] votes;
+    logic [2:0] fast_votes, slow_votes;
+    logic [CYCLE_WIDTH-1:0] cycles;
 
-    // Odd decisions of a bit are taken with the sampler's inputs swapped
-    function automatic logic [2**PERIOD_WIDTH-1:0] swap_pattern();
-        swap_pattern = '0;
-        for (int period = SETTLE_PERIODS; period < BIT_PERIODS; period++)
-            swap_pattern[period] = (period - SETTLE_PERIODS) % 2 == 1;
-    endfunction
-
-    localparam logic [2**PERIOD_WIDTH-1:0] SWAPPED = swap_pattern();
-
-    function automatic logic [5:0] trimmed(input logic [5:0] search);
-        int sum;
-        sum = $signed({1'b0, search}) + CODE_OFFSET;
-        if (sum < 0)
-            trimmed = 6'd0;
-        else if (sum > 63)
-            trimmed = 6'd63;
-        else
-            trimmed = sum[5:0];
+    // The read at count p is vote p - SETTLE_PERIODS of the bit, and odd votes are taken swapped
+    function automatic logic swapped_at(input logic [PERIOD_WIDTH-1:0] count);
+        swapped_at = count >= PERIOD_WIDTH'(SETTLE_PERIODS)
+                     && ((count - PERIOD_WIDTH'(SETTLE_PERIODS)) & 1'b1) == 1'b1;
     endfunction
 
     // Kind of the coming clock edge
@@ -67,24 +69,41 @@ module tune_ctrl #(
     assign wrapping = phase == 2'd3;
 
     // Vote and bit decision
-    logic sense, keep;
-    logic [VOTE_WIDTH-1:0] tally;
-    logic [5:0] trial_bit, kept;
+    logic voting, sense, fast_agree, slow_agree, decided;
+    logic [6:0] trial_bit, kept;
     logic [1:0] next_phase;
 
     always_comb begin
-        // The decision was latched at the ph 3 edge, 100 ns before it is read here, so it needs
+        // The decision was latched at the phase 3 edge, 100 ns before it is read here, so it needs
         // no synchroniser.
-        sense = decision ^ SWAPPED[periods];
-        tally = votes + VOTE_WIDTH'(sense);
+        voting = periods >= PERIOD_WIDTH'(SETTLE_PERIODS);
+        sense = decision ^ swapped_at(periods);
 
-        // A bit is kept on a majority of "too fast", so the search ends on the last code read too
-        // fast and truncates. A half-LSB trial can't be applied with a sign-only detector and a
-        // 6-bit bank, so CODE_OFFSET carries the mean rounding error as well.
-        keep = tally > VOTE_WIDTH'(DECISIONS / 2);
-        trial_bit = 6'd1 << bit_index;
-        kept = keep ? code : code & ~trial_bit;
+        // Five agreeing decisions settle a majority of nine, so the bit ends there. A bit is kept on
+        // "too fast", so the search ends on the last code read too fast and truncates.
+        fast_agree = sense && fast_votes == 3'(AGREE - 1);
+        slow_agree = !sense && slow_votes == 3'(AGREE - 1);
+        decided = voting && (fast_agree || slow_agree);
+        trial_bit = 7'd1 << bit_index;
+        kept = fast_agree ? code : code & ~trial_bit;
         next_phase = phase + 2'd1;
+    end
+
+    // Correction in proportion to the search's result, rounded by an added half and a floor shift
+    logic [6:0] corrected;
+    logic beyond;
+
+    always_comb begin
+        int scaled, sum;
+        scaled = (K * (int'(code) + N0) + H + 512) >>> 10;
+        sum = int'(code) + scaled;
+        beyond = sum < 0 || sum > 127;
+        if (sum < 0)
+            corrected = 7'd0;
+        else if (sum > 127)
+            corrected = 7'd127;
+        else
+            corrected = 7'(sum);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -92,53 +111,64 @@ module tune_ctrl #(
             cal_meta <= 1'b0;
             cal_sync <= 1'b0;
             cal_seen <= 1'b0;
+            cal_taken <= 1'b0;
             state <= IDLE;
             phase <= 2'd0;
             periods <= '0;
             bit_index <= 3'd0;
-            votes <= '0;
+            fast_votes <= 3'd0;
+            slow_votes <= 3'd0;
+            cycles <= '0;
             code <= RESET_CODE;
-            done <= 1'b1;
+            clearing <= 1'b0;
+            finished <= 1'b1;
             calen <= 1'b0;
             tone <= 1'b0;
             sample <= 1'b0;
             latch <= 1'b0;
             swap <= 1'b0;
+            clamped <= 1'b0;
         end else begin
             // CAL synchroniser. A CAL held high through reset reads as a rising edge.
             cal_meta <= cal;
             cal_sync <= cal_meta;
             cal_seen <= cal_sync;
+            cal_taken <= cal_seen;
 
             if (starting) begin
                 state <= START;
                 phase <= 2'd0;
                 periods <= '0;
-                votes <= '0;
-                bit_index <= 3'd5;
-                done <= 1'b0;
+                bit_index <= 3'd6;
+                fast_votes <= 3'd0;
+                slow_votes <= 3'd0;
+                clearing <= 1'b1;
+                finished <= 1'b0;
                 calen <= 1'b1;
                 tone <= 1'b1;
                 sample <= 1'b1;
                 latch <= 1'b0;
                 swap <= 1'b0;
+                clamped <= 1'b0;
             end else begin
-                phase <= state == IDLE ? 2'd0 : next_phase;
-
                 // Tone and strobes
                 if (state == START || state == SEARCH) begin
+                    phase <= next_phase;
                     tone <= !next_phase[1];
                     sample <= next_phase == 2'd0;
                     latch <= next_phase == 2'd3;
                 end
 
                 case (state)
+                    // clear falls on the start's second read, five clock periods after it rose
                     START:
                         if (reading) begin
+                            if (periods == PERIOD_WIDTH'(1))
+                                clearing <= 1'b0;
                             if (periods == PERIOD_WIDTH'(START_PERIODS)) begin
                                 state <= SEARCH;
                                 periods <= '0;
-                                code <= 6'b100000;
+                                code <= 7'b1000000;
                             end else begin
                                 periods <= periods + 1'b1;
                             end
@@ -146,18 +176,17 @@ module tune_ctrl #(
 
                     SEARCH: begin
                         if (wrapping)
-                            swap <= SWAPPED[periods + 1'b1];
+                            swap <= swapped_at(periods + 1'b1);
 
                         if (reading) begin
-                            if (periods >= PERIOD_WIDTH'(SETTLE_PERIODS))
-                                votes <= tally;
-
-                            if (periods == PERIOD_WIDTH'(BIT_PERIODS - 1)) begin
+                            if (decided) begin
                                 periods <= '0;
-                                votes <= '0;
+                                fast_votes <= 3'd0;
+                                slow_votes <= 3'd0;
                                 if (bit_index == 3'd0) begin
                                     state <= FINISH;
-                                    code <= trimmed(kept);
+                                    cycles <= '0;
+                                    code <= kept;
                                     calen <= 1'b0;
                                     tone <= 1'b0;
                                     sample <= 1'b0;
@@ -169,19 +198,38 @@ module tune_ctrl #(
                                 end
                             end else begin
                                 periods <= periods + 1'b1;
+                                if (voting && sense)
+                                    fast_votes <= fast_votes + 3'd1;
+                                if (voting && !sense)
+                                    slow_votes <= slow_votes + 3'd1;
                             end
                         end
                     end
 
-                    FINISH:
-                        if (reading) begin
-                            state <= IDLE;
-                            done <= 1'b1;
+                    FINISH: begin
+                        cycles <= cycles + 1'b1;
+                        if (cycles == CYCLE_WIDTH'(CORRECTION_CYCLE - 1)) begin
+                            code <= corrected;
+                            clamped <= beyond;
                         end
+                        if (cycles == CYCLE_WIDTH'(DONE_WAIT - 1)) begin
+                            state <= IDLE;
+                            finished <= 1'b1;
+                        end
+                    end
 
                     default: ;
                 endcase
             end
         end
     end
+
+    // clear follows RSTN without a clock, so the bank's plates go to VSS from power-up.
+    assign clear = !rst_n || clearing;
+
+    // With CAL low, RSTN leaves the reset code on the bank and DONE high. A CAL that the synchroniser
+    // has not passed yet holds DONE low, so a CAL held high through the reset starts one calibration
+    // with no DONE pulse before it. The mask lifts one clock after finished falls, so DONE cannot
+    // glitch high between them.
+    assign done = finished && !(cal && !cal_taken);
 endmodule

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -42,7 +43,7 @@ def copied_rtl(folder, change=None):
 # Reading a bench's count
 
 def test_count_among_other_lines():
-    text = "FAIL 100 ns: code 3, expected 4\ncalibration_cycles = 328\nfailures = 17\n"
+    text = "FAIL 100 ns: code 3, expected 4\nlongest_calibration_cycles = 324\nfailures = 17\n"
     assert tune_rtl.count(text, "failures") == 17
 
 
@@ -72,7 +73,11 @@ def test_count_garbled(line):
 def test_design_passes(tmp_path):
     result = measure(tmp_path / "work")
     assert figures(result) == [("failures", 0), ("unknowns", 0)]
-    assert "calibration_cycles = 328" in (tmp_path / "work" / "tune_ctrl_tb.log").read_text()
+    log = (tmp_path / "work" / "tune_ctrl_tb.log").read_text()
+    # Noiseless runs end each bit on five decisions: 3 + 17 + 7 x 4 x (3 + 5) + 16 clock cycles
+    assert "shortest_calibration_cycles = 260" in log
+    longest = int(re.search(r"^longest_calibration_cycles = (\d+)$", log, re.M).group(1))
+    assert 260 < longest <= 3 + 17 + 7 * 4 * (3 + 9) + 16
 
 
 def test_work_folder_from_signoff_dir(tmp_path):
