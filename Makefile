@@ -45,6 +45,17 @@ build/rtl/tune_cosim.vvp: $(RTL)
 
 rtl: build/rtl/tune_cosim.vvp
 
+# tune_ctrl through the kit's stock OpenROAD flow; the tune_flow bench reads its results
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CORES ?= 2
+.PHONY: flow flow-plot
+flow:
+	@mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(FLOW_CORES) > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
+
+flow-plot: build/deps.stamp
+	python3 layout/plot.py build/flow/results/ihp-sg13g2/tune_ctrl/base/6_final.gds doc/tune_ctrl.png --width 500
+
 # drawn gm_cell, written by its KLayout script at build time
 gds: build/gds/gm_cell.gds
 build/gds/gm_cell.gds: layout/gm_cell.py build/deps.stamp
@@ -65,7 +76,7 @@ sim: deps netlist gds model rtl
 test: deps netlist
 	python3 -m pytest -q tests
 
-check: deps netlist gds model rtl rules test
+check: deps netlist gds model rtl rules flow test
 	signoff run signoff/gm_cell.toml
 	signoff run signoff/biquad.toml
 

@@ -88,3 +88,23 @@ sed -i "s/$pattern/\"x T D x T D x T D x x\"/" "$work/b/layout/gm_cell.py"
   differences xschem/gm_cell.sch layout/gm_cell.py
 } > "$root/tests/faults/tail_sink_halved.patch"
 (cd "$root" && patch -p1 --dry-run -s < tests/faults/tail_sink_halved.patch)
+
+# tune_ctrl's correction without the added half, so it truncates where it should round
+fresh rtl/tune_ctrl.sv
+source_file="$work/b/rtl/tune_ctrl.sv"
+rounding='        scaled = (K * (int'"'"'(code) + N0) + H + 512) >>> 10;'
+[ "$(grep -cxF "$rounding" "$source_file")" -eq 1 ] || { echo "expected one rounded correction in rtl/tune_ctrl.sv" >&2; exit 1; }
+python3 - "$source_file" "$rounding" <<'PYTHON'
+import sys
+path, rounding = sys.argv[1], sys.argv[2]
+text = open(path).read()
+open(path, "w").write(text.replace(rounding + "\n", rounding.replace(" + 512)", ")") + "\n"))
+PYTHON
+{
+  printf 'Deliberate test bug: the correction of tune_ctrl leaves out the added half before the shift,\n'
+  printf 'so c = s + ((K (s + N0) + H) >> 10) truncates where it should round. About half of the corrected\n'
+  printf 'codes then come out one code low, which the testbench finds against its own reference of the\n'
+  printf 'correction. Written by tests/faults/make_patches.sh.\n\n'
+  differences rtl/tune_ctrl.sv
+} > "$root/tests/faults/correction_truncated.patch"
+(cd "$root" && patch -p1 --dry-run -s < tests/faults/correction_truncated.patch)
