@@ -314,3 +314,14 @@ The first drift record (``make tune-records``) set ``temp`` in the control secti
 ``reset``, which reloads the header's ``.temp``, so every temperature read 5.00174 MHz and the script
 printed a drift of zero. The temperature is now set after the reset, and the script fails when a
 series does not move with the temperature.
+
+Stock flow six minutes on 438 cells
+-----------------------------------
+
+The first run of ``make flow`` took six minutes where the tool notes expected about 1.5. Pin access
+took 38 s and detailed routing 271 s, most of it on one Metal3 spacing violation that outlived 27
+iterations. The routing tracks followed the platform's own script, 0.48 um on Metal1, Metal3 and
+Metal5, which doesn't divide the 3.78 um row, so each row saw its cells' pins at a different offset
+and the router worked out 368 pin-access patterns for 465 cells. ``flow/make_tracks.tcl`` now puts
+every layer on 0.48 um across and 0.42 um up (nine tracks a row). The flow then took 94 s, and the
+router was clean after its fourth pass.

@@ -562,3 +562,87 @@ the follower whole (it can't be halved, and it adds about 5 fF, 0.2 % of the nod
 degrees least, at fast_cold (clean-clone CI run of this revision). The filter's own cmfb row on
 ``biquad_core``, 80.7 degrees least, stays the governing one.
 
+
+Tuning loop logic (tune_ctrl)
+-----------------------------
+
+``rtl/tune_ctrl.sv`` runs the calibration from the 20 MHz clock. A tone period is four clock periods,
+and the strobes keep the first cut's timing: ``tone`` is high for the first half, ``sample`` falls a
+quarter period after the tone's rise and ``latch`` rises at three quarters. The decision is read two
+clock periods after ``latch`` rose. A calibration goes through these steps (clock edges counted from
+the edge on which the synchronised CAL starts it, three edges after CAL rises):
+
+==================  ===================  ==========================================================
+Step                Edges                What the outputs do
+==================  ===================  ==========================================================
+start               0 to 17              ``calen``, tone and strobes on; ``clear`` high for edges
+                                         0 to 4, so every bank unit is closed for over a tone period
+first trial         17                   code 64 (1000000)
+each bit            4 (3 + n)            3 tone periods of settling, then n = 5 to 9 decisions, odd
+                                         ones swapped and undone; the bit ends when five agree
+last bit            F                    ``calen``, tone and strobes fall, the code shows s
+correction          F + 4                the code becomes c, ``clamped`` is set if c was clamped
+DONE                F + DONE_WAIT        DONE rises (DONE_WAIT = 16 for now, so 800 ns)
+==================  ===================  ==========================================================
+
+Five agreeing decisions settle a majority of nine whatever the other four would say, so the vote
+keeps the nine-vote noise figure and ends early when the detector is clear. A noiseless calibration
+takes 3 + 17 + 7 x 4 x 8 + 16 = 260 clock periods (13.0 us), and the longest possible one 372
+(18.6 us). In the testbench, whose latch noise is 0.7 code rms, the longest was 324.
+
+The correction is c = s + ((K (s + N0) + H + 512) >> 10), clamped to 0 to 127, where ``>>`` is an
+arithmetic shift on a signed sum, so a negative correction rounds down as it should. K, N0 and H are
+placeholders (72, 108 and 550) until the lock terms of the new loop are measured; with them c runs
+from s + 8 at s = 0 to 127, clamped from s = 112 on. The reset code is 58, the first cut's 29 on a
+bank with one more bit below.
+
+With CAL low, RSTN puts the reset code on the bank and DONE high. ``clear`` is ``!rst_n`` ORed with a
+flop, so the bank is cleared from power-up and holds the reset code with ``clear`` low as soon as RSTN
+is released, with or without a clock. A CAL that the synchroniser has not passed yet masks DONE, so a
+CAL held high through the reset gives one calibration after it and DONE stays low until that ends.
+The mask lifts one clock period after the flop behind DONE falls, so the two never cross.
+
+We checked the logic with ``python3 measure/tune_rtl.py WORK`` (the ``tune_rtl`` bench,
+``signoff sim signoff/biquad.toml tune_rtl --corner tt``), which runs both testbenches in Icarus in
+about 4 s. The self-checking bench drives three copies of tune_ctrl with their own phase models: the
+placeholder correction, no correction (K, N0 and H at 0) and a negative one that clamps at code 0.
+It checks every output at every clock against the sequence above, every decision of every bit
+against the five-of-nine rule, and every correction against a reference computed with reals in the
+bench. Targets run from below code 0 to above 127 (every s from 0 to 127 is seen), with detector
+offsets of both signs and with latch noise, and it reruns CAL during a search and before DONE, CAL
+held high through a reset, RSTN mid-run, CAL with the clock stopped and RSTN with the clock stopped.
+It reads ``failures = 0`` on 415 calibrations, and the reset test reads ``unknowns = 0``. The routed
+netlist of the flow below, with all three copies at the placeholder correction, also read
+``failures = 0`` in Icarus (zero delay, once by hand).
+
+``make flow`` runs the kit's stock OpenROAD flow (``flow/config.mk``, ``flow/tune_ctrl.sdc``: 50 ns
+clock, derate 0.95 early and 1.05 late, 10 ns of input and output delay, 10 fF on every output) in
+``build/flow``, and the ``tune_flow`` bench (``python3 measure/tune_flow.py``) reads the routed DRC
+from the router's metrics and times the routed block with OpenSTA in OpenROAD at the slow and the
+fast Liberty corner, one at a time. Figures from ``make flow`` and ``signoff sim signoff/biquad.toml
+tune_flow --corner tt`` on this revision:
+
+===================================  ===========================================================
+Figure                               Value
+===================================  ===========================================================
+cells after synthesis                438, of which 42 flip-flops (sg13g2_dfrbpq_1), no latch
+cell area after synthesis            5,929 um2, 35 % in flip-flops
+cells after routing                  464 without fill: 9 clock buffers, 6 clock inverters and
+                                     49 buffers of timing repair added
+block                                157 x 157 um, 42 % of the core used
+routed DRC                           0 (152 violations after the router's first pass)
+worst setup slack                    29.460 ns (slow), 29.773 ns (fast), on RSTN to ``clear``
+worst register-to-register setup     46.3 ns (slow), code[3] to code[1] through the correction
+worst hold slack                     0.127 ns (fast), 0.301 ns (slow)
+sample, latch and tone at the pins   0.821, 0.820 and 0.833 ns after the clock edge (slow, rising),
+                                     each through one clock buffer, its flop and one output buffer
+run times                            ``make flow`` 94 s with 2 cores; ``tune_flow`` 1 s; ``tune_rtl`` 4 s
+===================================  ===========================================================
+
+The worst setup path is the combinational one from RSTN to ``clear`` between the 10 ns input and
+output delays, which the block meets with almost 30 ns to spare. Figure 1 shows the routed block
+(``make flow-plot``).
+
+.. figure:: tune_ctrl.png
+
+   Figure 1. tune_ctrl after routing in the stock flow.
