@@ -320,8 +320,9 @@ Stock flow six minutes on 438 cells
 
 The first run of ``make flow`` took six minutes where the tool notes expected about 1.5. Pin access
 took 38 s and detailed routing 271 s, most of it on one Metal3 spacing violation that outlived 27
-iterations. The routing tracks followed the platform's own script, 0.48 um on Metal1, Metal3 and
-Metal5, which doesn't divide the 3.78 um row, so each row saw its cells' pins at a different offset
-and the router worked out 368 pin-access patterns for 465 cells. ``flow/make_tracks.tcl`` now puts
-every layer on 0.48 um across and 0.42 um up (nine tracks a row). The flow then took 94 s, and the
-router was clean after its fourth pass.
+iterations. The routing tracks were those of the platform's script (with Metal5 at 0.48 um), whose
+0.48 um pitch up Metal1, Metal3 and Metal5 doesn't divide the 3.78 um row, so each row saw its cells'
+pins at a different offset and the router worked out 368 pin-access patterns for 465 cells.
+``flow/make_tracks.tcl`` now puts every layer on 0.48 um across and 0.42 um up (nine tracks a row).
+Pin access then needed 60 patterns and 5 s, the flow took 94 s, and the router was clean after its
+fourth pass.
