@@ -627,8 +627,8 @@ Figure                               Value
 ===================================  ===========================================================
 cells after synthesis                438, of which 42 flip-flops (sg13g2_dfrbpq_1), no latch
 cell area after synthesis            5,929 um2, 35 % in flip-flops
-cells after routing                  464 without fill: 9 clock buffers, 6 clock inverters and
-                                     49 buffers of timing repair added
+cells after routing                  464 without fill, among them 9 clock buffers, 6 clock
+                                     inverters and 49 timing-repair buffers
 block                                157 x 157 um, 42 % of the core used
 routed DRC                           0 (152 violations after the router's first pass)
 worst setup slack                    29.460 ns (slow), 29.773 ns (fast), on RSTN to ``clear``
