@@ -640,9 +640,7 @@ run times                            ``make flow`` 94 s with 2 cores; ``tune_flo
 ===================================  ===========================================================
 
 The worst setup path is the combinational one from RSTN to ``clear`` between the 10 ns input and
-output delays, which the block meets with almost 30 ns to spare. Figure 1 shows the routed block
-(``make flow-plot``).
+output delays, which the block meets with almost 30 ns to spare. The routed block, drawn by ``make
+flow-plot``:
 
-.. figure:: tune_ctrl.png
-
-   Figure 1. tune_ctrl after routing in the stock flow.
+.. image:: tune_ctrl.png
