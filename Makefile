@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gm_cell bias sf_buf cap_bank cal_inject cal_sample
+CELLS := gm_cell bias sf_buf cap_unit cap_bank cal_inject cal_sample
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist deps gds rules model rtl
@@ -22,10 +22,14 @@ build/deps.stamp: requirements.txt
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	rm -f build/netlist/$*.xschem.spice
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.xschem.spice $< > build/netlist/$*.log 2>&1
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.xschem.spice $< > build/netlist/$*.log 2>&1
 	test -s build/netlist/$*.xschem.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.xschem.spice > $@
 	grep -q '^\.subckt $* ' $@
+	! grep -q 'IS MISSING' $@ || { rm -f $@; false; }
+
+# a leaf placed in another leaf netlists as a call through its symbol
+build/netlist/cap_unit.spice build/netlist/cap_bank.spice: xschem/cap_unit.sym
 
 netlist: $(NETLISTS)
 

@@ -3,6 +3,7 @@
 .include ../build/netlist/gm_cell.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/sf_buf.spice
+.include ../build/netlist/cap_unit.spice
 .include ../build/netlist/cap_bank.spice
 .include ../build/netlist/cal_inject.spice
 .include ../build/netlist/cal_sample.spice

@@ -30,11 +30,12 @@ xgm2 VDD VSS yn yp xp xn VCM itail2 mode_buf moden_buf cmfb2 pgate2 gm_cell
 xgm3 VDD VSS xp xn yp yn VCM itail3 mode_buf moden_buf cmfb3 pgate3 gm_cell
 xgm4 VDD VSS yn yp yp yn VCM itail4 mode_buf moden_buf cmfb4 pgate4 gm_cell
 
-* integrating caps, one grounded bank per side, all on one code
-xc1p VDD VSS xp code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_scale=1
-xc1n VDD VSS xn code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_scale=1
-xc2p VDD VSS yp code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
-xc2n VDD VSS yn code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
+* integrating caps, one grounded bank per side, all on one code; until the logic drives seven bits, the six
+* code pins take the bank's upper bits with its LSB and clear low, so 29 on the pins is the bank's 58
+xc1p VDD VSS xp VSS VSS code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_scale=1
+xc1n VDD VSS xn VSS VSS code0 code1 code2 code3 code4 code5 cap_bank side={c1side} unit_scale=1
+xc2p VDD VSS yp VSS VSS code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
+xc2n VDD VSS yn VSS VSS code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_scale={c2units}
 
 * calibration tone into node X, taken from xn while the tone is high, so that the output's sample at a
 * quarter period after the tone's rise exceeds the one at three quarters when the filter is too fast
