@@ -314,3 +314,33 @@ The first drift record (``make tune-records``) set ``temp`` in the control secti
 ``reset``, which reloads the header's ``.temp``, so every temperature read 5.00174 MHz and the script
 printed a drift of zero. The temperature is now set after the reset, and the script fails when a
 series does not move with the temperature.
+
+Seven-bit bank off its reset capacitance
+----------------------------------------
+
+The first seven-bit bank subtracted 2080 um2 per unit scale from the fixed MIM, estimated from the
+six-bit bank's 2143 um2, and had an LSB unit of 34.7 um2 and 1.5 um of switch a weight. The cap_bank
+bench read code 58 at -0.69 LSB at tt and -0.81 LSB at slow_hot, with an LSB of 0.589 % of C_nom. The
+open plates now sit at VSS, where their switches' junctions carry more capacitance than at the
+six-bit bank's lifted level, and that residue also takes about 1 fF from each step. The LSB unit is now 35.3 um2 (0.600 % at tt) and the fixed area
+2084 um2, fitted to the middle of the corners, so code 58 reads -0.13 to +0.15 LSB.
+
+Ron C read negative at fast_hot
+-------------------------------
+
+The cap_bank bench first took each unit's Ron C from the loss that closing it adds. At fast_hot it
+printed -0.34 ns, because the open switch's own subthreshold conductance at zero VDS (about 17 nS a
+weight) is larger than the omega^2 Ron C^2 that the closed switch adds, so closing a unit lowers the
+loss. The bench now reads Ron C from each closed plate's voltage at code 127, which the open
+units' conductance does not reach (0.027 ns at fast_hot, 0.041 ns at slow_hot).
+
+Opened plates 20 mV under VSS
+-----------------------------
+
+With a 0.2/0.13 um pull-down in each unit's driver, the cap_bank_step bench showed the opened plates
+at 17 to 20 mV under VSS at tt, set as each switch opened. The gate fell within a fraction of a
+nanosecond, so half of the channel's charge and the overlap's charge stayed on the plate. The
+pull-down is now 0.15/10 um a weight, the gate falls in about 5 ns while the channel still drains the
+plate, and the plates sit 4 to 11 mV under VSS. The rest comes through the gate overlap below
+threshold, and the long devices' gate leakage (0.41 uA for two banks at tt, 3.6 uA at fast_hot, all
+units open) is the price.

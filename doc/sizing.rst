@@ -274,97 +274,147 @@ and 5.1 % to 7.0 MHz. The 30-sample set reads a little low against the 300, as t
 Capacitor bank
 --------------
 
-Each integrating node side is a ``cap_bank``: a fixed MIM from the node to VSS and six
-binary-weighted MIM units whose bottom plates are switched to VSS. All four banks take the same code.
-A set bit switches its unit in, so the capacitance rises with the code. The figures in this section
-come from ``benches/cap_bank.sp`` (the cap_bank schematic, one bank per node at the filter's MIM
-sides of 73.8 um and 53.4 um), run by ``signoff sim`` at each corner, and its rows hold the steps,
-the switches' Ron C and the reset code in CI.
+Each integrating node side is a ``cap_bank``: a fixed MIM from the node to VSS and seven
+binary-weighted ``cap_unit`` leaves, each a MIM unit whose bottom plate an NMOS switches to VSS. All
+four banks take the same code. A set bit closes its unit, so the capacitance rises with the code,
+and ``clear`` closes every unit whatever the code. The figures in this section come from
+``benches/cap_bank.sp`` (the schematics, one bank per node at the filter's MIM sides of 73.8 um and
+53.4 um, all 128 codes at 5 MHz) and ``benches/cap_bank_step.sp`` (one C1-side bank in a transient),
+each run by ``signoff sim signoff/biquad.toml BENCH --corner X`` at the five corners.
 
 The instance parameters are the side of the single MIM that the bank replaces (``side``) and the
-unit scale (``unit_scale``). The fixed MIM is drawn with side sqrt(side^2 - unit_scale x 2143 um2),
-because at code 29 the units and the off units' residue add 3.214 pF per unit scale at tt. At the
-reset code 29 the bank therefore equals the MIM that it replaces, and the untrimmed filter keeps its
-figures.
+unit scale (``unit_scale``). The fixed MIM is drawn with side sqrt(side^2 - unit_scale x 2084 um2):
+at the reset code 58 the closed units, the open units' residue and the units' edges add what
+2084 um2 of MIM would, so the bank equals the MIM that it replaces and the untrimmed filter keeps its
+figures. The junction part of the residue does not move with the MIM corner, so the error at code
+58 moves by about 0.27 LSB between the slow and fast corners. We fitted the area to the middle of
+that range rather than to tt, which leaves -0.13 to +0.15 LSB at the corners.
 
-The C2 banks use a unit scale equal to C_nom of Y over C_nom of X, where C_nom is the node side's
-whole capacitance at code 29, cell and route loads counted. C2/C1 then holds over the code, and so
-do Q and the ratio of f-3dB to the lock frequency. With 0.5 pF of load on X and 0.8 pF on Y the
-scale is 0.586, and C2/C1 moves by 0.09 % over the 64 codes at tt (0.86 % at the corners, where
-the MIM moves and the load estimate does not). A scale of 0.5 would move Q by about 6 % over the
-code and f-3dB/f0 by about 5 % (second-order estimate), which a fixed code offset cannot take out.
+The C2 banks keep the unit scale of 0.586 (C_nom of Y over C_nom of X of the C1 units). C2/C1 moves
+by 0.012 % over the 128 codes at tt and by 0.78 to 0.88 % at the other corners, where the MIM moves
+and the bench's load estimate does not.
 
 Units
 ~~~~~
 
-The LSB is 1.2 % of C_nom on X (104.6 fF at tt), and unit k has a MIM of side
-8.45 um x sqrt(2^k x unit_scale). Each unit's bottom plate meets the node through two NMOS in series
-(the switch MS and the foot device MFN), each 4.5 um x 2^k x unit_scale at L = 0.13 um. Ron W of one
-device is 908 ohm um at slow_hot with the full gate drive, so Ron C is 0.044 ns in every unit at
-slow_hot, under the 0.05 ns that keeps the code-dependent loss within its budget. Minimum length is
-right here: the kit's NMOS leaks more per unit of Ron at longer L (reverse short-channel effect).
+The LSB is 0.6 % of C_nom on X (52.1 fF at tt), half the six-bit bank's smallest unit. The unit of
+weight w (1 to 64) has a MIM worth 35.3 um2 x w x unit_scale at 1.5 fF/um2. The kit adds 40 aF per
+um of perimeter, which makes a square of that area heavy by 1.8 % in the X bank's LSB unit and
+2.3 % in the Y bank's, against 0.2 % in the MSB. The unit's side therefore solves
+s^2 + 0.107 um x s = 35.3 um2 x w x unit_scale, and every unit is w times the LSB unit at tt. The steps
+stay within 0.99 to 1.05 LSB at every corner, where the MIM's area term moves by 10 % and the edge
+term does not.
 
-An off unit leaves its bottom plate floating, and the plate must stay above VSS at full swing. A
-single NMOS to VSS held by a keeper would leak about 13 nA at fast_hot across the X bank (1.1 nA
-per 10 um of switch), and the keeper would then add I/(n UT), about 0.3 uS of loss on X. So the switch is split. When a unit is
-off, MFU (an NMOS with its gate on the inverted code) lifts the foot between MS and MFN to a VGS
-under VDD. MS then sees VGS = -V(plate) and leaks femtoamperes. A keeper MK (an NMOS diode from the
-foot, 0.5 um x 2^k x unit_scale) lifts the plate to within a subthreshold VGS of the foot, and
-carries only junction leakage there. Its source is the foot, which is at VSS when the unit is on, so
-it draws no current then.
+Each unit has one NMOS switch of 1.3 um x w x unit_scale at L = 0.13 um, one finger a weight. Ron C
+is 0.039 ns in every unit of the X bank at slow_hot and 0.041 ns in the Y bank, whose fingers are
+0.76 um wide (the MSB of the X bank has 10.7 ohm). The bench reads Ron C from each closed plate at
+code 127, where the plate carries j omega Ron C of the top's voltage. Minimum length is right here.
+In a scratch deck at ff and 85 C the off conductance at zero VDS was 13 nS/um at L = 0.13 um and
+70 nS/um at 0.25 um, while Ron W rose only 1.5 times (the kit's reverse short-channel effect).
 
-Each bit passes the block's own input inverter and then a driving inverter (0.5/1 um up to
-2/4 um for the MSB), which drives MS and MFN together.
+An open unit's plate stays where its closed switch left it, at VSS, with zero VDS on the switch,
+so no current moves it and no keeper is needed. A plate that has never been closed is another
+matter. The supply ramp lifts it through its MIM to about 0.8 V, and it then creeps down on
+leakage. This is why ``clear`` closes every unit: tune_ctrl asserts it asynchronously in reset and
+for a tone period at the start of each calibration, so every plate is at VSS before the first vote.
+
+The gate path of each unit is a NOR of ``code`` and ``clear`` and a driving inverter, both scaled
+with the weight, so each switch sees the same gate edge. Per weight, the NOR has 0.15 um NMOS and
+0.6 um PMOS, and the driver has a 0.4/0.13 um PMOS and a 0.15/10 um NMOS. The long pull-down is
+there for the plate. A switch that opens leaves part of its channel charge and its gate overlap's
+charge on the plate. With a 0.2/0.13 um pull-down the opened plates sat 17 to 20 mV under VSS at tt,
+and with 0.15/1 um (the gate down to 10 % in 0.5 ns) 14 to 15 mV. With 0.15/10 um the gate takes
+about 5 ns, the channel carries most of the charge to VSS while it still conducts, and the plates
+sit 4 to 11 mV under VSS at the corners. What is left comes through the gate overlap below
+threshold, which no edge rate removes. The long device costs gate leakage while a unit is open (see
+the supply current below). The 0.15/1 um pull-down leaked an eighth as much at tt and a third as
+much at fast_hot, and left the plates 11 to 15 mV under VSS (tt, fast_hot and slow_cold runs of
+both benches).
+
+Off plates
+~~~~~~~~~~
+
+``benches/cap_bank_step.sp`` ramps the supply over 1 us with the node held at 0.708 VDD through
+5 kohm and the code at 58. ``clear`` follows the supply and falls at 1.5 us. The code then steps to
+64 at 2 us (MSB up), 63 at 3 us (MSB down) and 64 at 4 us (MSB up). A second bank on the same code
+never sees ``clear``. The figures are the largest magnitude of an open unit's plate from 600 ns
+after each step (the first vote) to the next step, and the most that one plate moves in that
+window.
+
+==========  ===========  ==========  ============  ===============  ==================
+Corner      Power-up,    MSB up      MSB down      Movement in a    Never cleared,
+            code 58 (mV) (mV)        (mV)          window (mV)      code 58 (mV)
+==========  ===========  ==========  ============  ===============  ==================
+tt          7.8          9.9         7.6           0.02             835
+slow_cold   8.7          11.4        9.2           0.0001           797
+slow_hot    6.9          8.8         6.8           0.02             793
+fast_cold   8.6          10.9        8.5           0.02             876
+fast_hot    5.6          5.8         4.4           0.84             812
+==========  ===========  ==========  ============  ===============  ==================
+
+Every opened plate sits below VSS. Through its switch, with a VGS of the plate's few millivolts, it
+returns towards VSS with a time constant of microseconds at fast_hot and much longer elsewhere, so
+it moves by under 1 mV in a vote window. A plate's common-mode step on the node is its level times
+Cu over the node's capacitance, a few millivolts at most. Since the plates sit at VSS before and after
+a step, a closing unit draws no charge from the node, where the six-bit bank's lifted plates stepped
+X by an estimated -0.3 V.
+
+Loss and supply current
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A switch held open at zero VDS still conducts in subthreshold, and at fast_hot that dominates the
+bank's loss. The X bank's loss at 5 MHz falls from 2.24 uS at code 0 to 1.29 uS at code 58 and
+0.16 uS at code 127 (the Y bank from 1.27 to 0.10 uS). At the other corners the open switches add
+at most 0.06 uS, and the closed ones add omega^2 Ron C^2, up to 0.29 uS at slow_hot and code 127.
+The six-bit bank's open switches saw VGS = -V(plate) and its loss spanned at most 0.3 uS over the
+code. The design review (case 34) put 1.7 uS on X at about -0.9 % of lock, so this term must be
+in the lock terms at fast_hot, and it follows the temperature. The switch width is the only lever,
+and Ron C is within 20 % of its limit.
+
+The two banks of the bench draw 0.41 uA from VDD at code 0 at tt, 0.05 to 0.13 uA at the slow
+corners, 1.28 uA at fast_cold and 3.57 uA at fast_hot, almost all of it gate leakage of the open
+units' long pull-downs. At code 127 or with ``clear`` high they draw at most 1.19 uA (fast_hot).
 
 Figures over the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Capacitances are for the X bank (unit scale 1). Range is the bank plus 0.5 pF of load, over C_nom.
+The steps and the code-58 error are for both banks, and the loss is that of the X bank.
 
-==========  ======  =======  ========  ========  =========  =============  ============  =============  ============
-Corner      Code 0  Code 29  Code 63   LSB       Range      Code 29 error  Steps         Ron C, worst   Off-unit
-            (pF)    (pF)     (pF)      (fF)      (C_nom)    (LSB)          (LSB)         unit (ns)      loss (uS)
-==========  ======  =======  ========  ========  =========  =============  ============  =============  ============
-tt          5.142   8.178    11.73     104.6     0.65-1.41  -0.03          0.96-1.01     0.031          0.007
-slow_cold   5.642   8.986    12.90     115.2     0.65-1.41  -0.10          0.97-1.01     0.036          0.004
-slow_hot    5.643   8.989    12.91     115.3     0.65-1.41  -0.10          0.97-1.01     0.043          0.007
-fast_cold   4.642   7.369    10.56     94.0      0.65-1.41  +0.06          0.96-1.01     0.023          0.011
-fast_hot    4.644   7.372    10.57     94.0      0.65-1.41  +0.06          0.95-1.01     0.022          0.087
-==========  ======  =======  ========  ========  =========  =============  ============  =============  ============
+==========  ======  =======  ========  =======  ===========  =============  ===========  ========  ===========
+Corner      Code 0  Code 58  Code 127  LSB      Range        Code 58        Steps        Ron C     Loss span
+            (pF)    (pF)     (pF)      (fF)     (C_nom)      error (LSB)    (LSB)        (ns)      (uS)
+==========  ======  =======  ========  =======  ===========  =============  ===========  ========  ===========
+tt          5.158   8.181    11.78     52.1     0.652-1.414  -0.01, -0.01   0.99-1.03    0.029     0.14
+slow_cold   5.662   8.990    12.95     57.4     0.649-1.416  -0.12, -0.13   0.99-1.05    0.035     0.24
+slow_hot    5.666   8.994    12.95     57.4     0.649-1.416  -0.11, -0.12   0.99-1.05    0.041     0.23
+fast_cold   4.652   7.369    10.60     46.8     0.655-1.412  +0.13, +0.13   0.99-1.01    0.022     0.10
+fast_hot    4.656   7.373    10.61     46.9     0.655-1.412  +0.15, +0.15   0.99-1.02    0.027     2.09
+==========  ======  =======  ========  =======  ===========  =============  ===========  ========  ===========
 
-The LSB is 1.20 % of C_nom at tt, 1.21 % at the slow corners and 1.20 % at the fast ones. The
-curve is monotonic at every corner. The smallest step of the C2 bank is 0.93 LSB (fast_hot) and its
-largest 1.01 LSB. The worst Ron C is 0.045 ns (C2 bank, slow_hot). The loss of the all-off X bank
-(0.004 to 0.087 uS) is what the off units add. The closed units add omega^2 Ron C^2 on top, so the
-X bank's loss at 5 MHz runs from 0.007 uS at code 0 to 0.31 uS at code 63 at slow_hot, and spans
-0.09 to 0.30 uS over the code at the corners.
-
-With every unit off, the plates sit at 0.70 to 0.98 V (0.70 V at slow_cold, 0.98 V at fast_hot).
-After a unit is switched off the plate rises through the keeper. For the MSB at slow_cold it is at
-0.09 V after 0.1 us, 0.19 V after 0.5 us and 0.25 V after 1.5 us, and faster at the other corners. Switching the MSB on pulls its plate
-from this level to VSS and steps the node's common mode by about Cu/C_node times the plate level,
-an estimated -0.3 V on X, which the CMFB recovers. A bank draws under 1 uA from VDD at any code (leakage,
-at fast_hot).
+The LSB is 0.600 % of C_nom at tt, 0.604 to 0.610 % at the slow corners and 0.589 to 0.596 % at the
+fast ones. The curve is monotonic at every corner.
 
 C_eff and loss at 5 MHz against the code at tt:
 
 ======  ==============  ==============  ==============  ==============
 Code    X bank (pF)     X loss (uS)     Y bank (pF)     Y loss (uS)
 ======  ==============  ==============  ==============  ==============
-0       5.142           0.007           2.504           0.003
-1       5.246           0.010           2.566           0.005
-2       5.352           0.013           2.628           0.007
-4       5.561           0.020           2.751           0.011
-8       5.980           0.032           2.996           0.018
-16      6.817           0.056           3.487           0.033
-28      8.074           0.094           4.224           0.056
-29      8.178           0.097           4.286           0.058
-30      8.284           0.100           4.348           0.060
-31      8.388           0.103           4.409           0.062
-32      8.489           0.106           4.467           0.063
-48      10.163          0.155           5.449           0.093
-62      11.630          0.199           6.310           0.120
-63      11.735          0.202           6.372           0.122
+0       5.158           0.043           2.514           0.021
+1       5.210           0.044           2.545           0.022
+2       5.262           0.045           2.575           0.023
+4       5.367           0.048           2.636           0.024
+8       5.575           0.052           2.759           0.027
+16      5.992           0.061           3.003           0.033
+32      6.826           0.079           3.492           0.045
+57      8.129           0.107           4.255           0.063
+58      8.181           0.109           4.285           0.063
+59      8.233           0.110           4.316           0.064
+63      8.441           0.114           4.438           0.067
+64      8.495           0.116           4.469           0.068
+96      10.163          0.152           5.447           0.091
+126     11.726          0.186           6.362           0.113
+127     11.778          0.187           6.393           0.114
 ======  ==============  ==============  ==============  ==============
 
 Tone injector
