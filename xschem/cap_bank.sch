@@ -6,9 +6,11 @@ S {.param side=73.8u unit_scale=1}
 E {}
 T {cap_bank: fixed MIM and seven binary-weighted switched units on one integrating node side} 0 -1000 0 0 0.4 0.4 {}
 T {fixed MIM: side is the single MIM that the bank
-replaces; the units on at code 58, the off units'
-plates at vss and their edges take 2080 um2 of it
-per unit_scale, so code 58 equals that MIM} 60 -470 0 0 0.2 0.2 {}
+replaces; the closed units at code 58, the open
+units' residue (plates at vss) and the edges stand
+for 2084 um2 of it per unit_scale, so code 58 equals
+that MIM within 0.15 LSB at the corners. With the
+node's load the bank is 0.65 C_nom at code 0} 60 -470 0 0 0.2 0.2 {}
 T {a closed unit's plate is at vss, and clear closes every unit
 once after power-up, so every off plate starts and stays there} 400 -260 0 0 0.2 0.2 {}
 N 0 -700 200 -700 {lab=top}
