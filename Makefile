@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gm_cell bias sf_buf cap_bank cal_inject cal_sample
+CELLS := gm_cell bias sf_buf cap_bank cal_inject cal_follower det_bias det_preamp det_sample det_cross det_gain det_store det_latch det_inv det_nor2 det_nand3 det_oai21
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist deps gds rules model rtl
@@ -116,7 +116,7 @@ offset-samples: deps netlist gds
 	python3 records/offset_samples.py build/signoff/biquad.sim.offset/spec/offset --corner tt --out build/records/offset_300.csv
 
 # the tuning loop's lock point split into its terms, from .ac runs at every code (about 4 minutes a corner)
-.PHONY: lock-terms tune-records
+.PHONY: lock-terms tune-records detector-noise
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 lock-terms: deps netlist gds model
 	@mkdir -p build/records
@@ -128,3 +128,8 @@ tune-records: deps netlist gds model rtl
 	@mkdir -p build/records
 	for bench in tune_input tune_drift; do signoff sim records/tune.toml $$bench --corner tt; done | tee build/records/tune_records.txt
 	signoff sim records/tune.toml tune_fine | tee build/records/tune_fine.txt
+
+# decision noise of one vote, replica follower and detector, at the corners of the noise table in doc/sizing.rst
+detector-noise: deps netlist
+	@mkdir -p build/records
+	for corner in tt slow_hot fast_cold; do signoff sim records/tune.toml detector_noise --corner $$corner -j 1; done | tee build/records/detector_noise.txt

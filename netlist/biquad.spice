@@ -1,6 +1,9 @@
 * gigue-biquad top levels: biquad_core with every CMFB loop open at its cmfb/pgate pair, biquad_cal with the
 * loops closed and the tuning loop's pins brought out, and biquad, the untrimmed filter at the reset code
 
+* the phase detector's level above its leaves
+.include detector.spice
+
 * integrating cap sides at the reset code, global so that the model filter uses the same: C1 = 2 C2 for
 * Q = 0.707, C1 trimmed so that mean -+ 3 sigma of the untrimmed cutoff at slow_hot and fast_cold leave
 * equal margins to the window, wire and device loads counted
@@ -40,8 +43,10 @@ xc2n VDD VSS yn code0 code1 code2 code3 code4 code5 cap_bank side={c2side} unit_
 * quarter period after the tone's rise exceeds the one at three quarters when the filter is too fast
 xinj VDD VSS xn xp ical tone calen cal_inject
 
-* phase detector on the output: samples at a quarter and three quarters of the tone's period
-xsam VDD VSS OUTP OUTN isam calen sample latch swap decision cal_sample
+* phase detector on a replica of the output follower: samples at a quarter and three quarters of the tone's
+* period
+xfol VDD VSS yp yn repp repn isf calen cal_follower
+xdet VDD VSS repp repn isam calen sample latch swap decision detector
 
 xbuf VDD VSS yp yn OUTP OUTN isf sf_buf
 
@@ -55,6 +60,8 @@ xwinp INP VSS wire_load route=50
 xwinn INN VSS wire_load route=50
 xwoutp OUTP VSS wire_load route=50
 xwoutn OUTN VSS wire_load route=50
+xwrepp repp VSS wire_load route=50
+xwrepn repn VSS wire_load route=50
 xwvcm VCM VSS wire_load route=250
 xwmode mode_buf VSS wire_load route=250
 xwmoden moden_buf VSS wire_load route=250
