@@ -19,7 +19,7 @@ xdut vdd 0 inp inn isam calen sample latch swap decision detector
 
 .param vdd=1.2
 .param vcm=0.40 voff=0 vstep=0 on=1 ramp=0 swp=0 tick=159.9n
-.param rsrc=8k csrc=0.2p ta=0 tb=0 dv=0 half=0.5n
+.param rsrc=2k csrc=0.935p ta=0 tb=0 dv=0 half=0.5n
 
 * supply, flat for the on-state runs and ramped for the off-state run
 VVDD vdd 0 pwl(0 {vdd*(1-ramp)} 100n {vdd})
@@ -31,8 +31,8 @@ xbd bref bref vbank vbank sg13_lv_pmos w=8u l=2u ng=1 m=1
 xbo nbank bref vbank vbank sg13_lv_pmos w=8u l=2u ng=1 m=1
 VISAM nbank isam 0
 
-* replica follower's output: its offset, a step between the two samples, and for the skew runs a ramp of
-* dv across one sampling instant (2 half wide, centred on ta or tb)
+* replica follower's output, 2 kohm into its MIM and route: its offset, a step between the two samples,
+* and for the skew runs a ramp of dv across one sampling instant (2 half wide, centred on ta or tb)
 VDP dp 0 pwl(0 {vcm+voff/2+vstep/2} 59.9n {vcm+voff/2+vstep/2} 60.1n {vcm+voff/2})
 VDN dn 0 pwl(0 {vcm-voff/2-vstep/2} 59.9n {vcm-voff/2-vstep/2} 60.1n {vcm-voff/2})
 VRA ra dp pwl(0 0 {ta-half} 0 {ta+half} {dv/2} {tb-half} {dv/2} {tb+half} {dv})
@@ -118,9 +118,9 @@ if (declo > 0.6) | (dechi < 0.6)
   quit 1
 end
 
-* bisection on the step, seven halvings of the bracket
+* bisection on the step, nine halvings of the bracket
 let k = 0
-while k < 7
+while k < 9
   let mid = (lo + hi)/2
   alterparam vstep = $&mid
   reset
