@@ -66,7 +66,7 @@ foreach end 0 127
   let wrong_decisions_code$end = wrong
   let votes_code$end = votes
   print wrong_decisions_code$end votes_code$end
-  wrdata detector_ends_code$end.txt v(DEC) v(swap) v(latch) v(OUTP)-v(OUTN)
+  wrdata detector_ends_code$end v(DEC) v(swap) v(latch) v(OUTP)-v(OUTN)
 end
 .endc
 .end

@@ -34,21 +34,22 @@ def circuit(header, cells, vdd, title, calibrating):
     enable = "VDD" if calibrating else "0"
     return [
         f"* {title}", f'.include "{header}"', f'.include "{cells}"', f'.include "{TOP}"',
-        f".param vdd={vdd} wide=0 idc=0 " + " ".join(f"b{bit}=0" for bit in range(BITS)),
-        "VVDD VDD 0 {vdd}", "IREF VDD IREF 10u", "VMODE SMODE 0 {wide*vdd}", "RMODE SMODE MODE 1k",
+        f".param vdd={vdd}",
+        "VVDD VDD 0 {vdd}", "IREF VDD IREF 10u", "VMODE SMODE 0 0", "RMODE SMODE MODE 1k",
         "VINP SINP VCM dc 0 ac {1-probe}", "VINN SINN VCM dc 0 ac {1-probe} 180",
         "RINP SINP INP 1k", "RINN SINN INN 1k", "COUTP OUTP 0 1p", "COUTN OUTN 0 1p",
-        *[f"VB{bit} c{bit} 0 {{b{bit}*vdd}}" for bit in range(BITS)],
+        *[f"VB{bit} c{bit} 0 0" for bit in range(BITS)],
         "xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM " + " ".join(f"c{bit}" for bit in reversed(range(BITS)))
         + f" 0 {enable} 0 0 0 0 dec biquad_cal",
         "* differential probe current into node X, a measurement source of the bench",
-        "IX xdut.xcore.xn xdut.xcore.xp dc {idc} ac {probe}",
+        "IX xdut.xcore.xn xdut.xcore.xp dc 0 ac {probe}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
     ]
 
 
-def code_lines(code):
-    return [f"alterparam b{bit}={code >> bit & 1}" for bit in range(BITS)]
+def code_lines(code, vdd):
+    """The code set on the bit sources; alter keeps the circuit, where a reset would parse it again."""
+    return [f"alter VB{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(BITS)]
 
 
 def response_deck(header, cells, vdd):
@@ -56,16 +57,19 @@ def response_deck(header, cells, vdd):
     code, with the calibration blocks on and Y's DC offset from the static tone taken back first."""
     lines = circuit(header, cells, vdd, "lock_terms: response to a current into node X, narrow mode", True)
     lines[4] += " probe=1"
-    # Y's DC offset from a current into X does not depend on the code, so one cancellation serves all
-    lines += ["op", "let offset0 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
-              "alterparam idc=1u", "reset", "op", "let offset1 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
-              "let cancel = -1u * offset0 / (offset1 - offset0)", "alterparam idc=$&cancel", "reset", "op",
+    # With the detector on, the operating point fails the direct and stepping methods and ends in a
+    # transient one anyway, so it starts there. Y's DC offset from a current into X does not depend on
+    # the code, so one cancellation serves all.
+    lines += ["optran 0 0 0 50n 2u 0",
+              "op", "let offset0 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
+              "alter IX dc = 1u", "op", "let offset1 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
+              "let cancel = -1u * offset0 / (offset1 - offset0)", "alter IX dc = $&cancel", "op",
               "let static_tone_offset_mv = 1e3 * offset0",
               "let cancelled_offset_mv = 1e3 * (v(xdut.xcore.yp)-v(xdut.xcore.yn))",
               "print static_tone_offset_mv cancelled_offset_mv"]
     for code in range(CODES):
-        lines += code_lines(code) + [
-            "reset", f"ac lin {HARMONICS} {TONE:g} {HARMONICS * TONE:g}",
+        lines += code_lines(code, vdd) + [
+            f"ac lin {HARMONICS} {TONE:g} {HARMONICS * TONE:g}",
             "let y = v(xdut.xcore.yp)-v(xdut.xcore.yn)", "let r = v(xdut.xcore.fp)-v(xdut.xcore.fn)",
             f"wrdata response_{code}.txt y r"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -76,9 +80,9 @@ def cutoff_deck(header, cells, vdd, codes):
     lines = circuit(header, cells, vdd, "lock_terms: cutoff at every code", False)
     lines[4] += " probe=0"
     for code in codes:
-        lines += code_lines(code)
+        lines += code_lines(code, vdd)
         for mode, wide in (("narrow", 0), ("wide", 1)):
-            lines += [f"alterparam wide={wide}", "reset", "ac dec 200 1meg 20meg",
+            lines += [f"alter VMODE dc = {wide * vdd}", "ac dec 200 1meg 20meg",
                       "let gain_db = db(v(OUTP)-v(OUTN))", "meas ac dc_db find gain_db at=1meg",
                       "let edge = dc_db - 3", f"meas ac cutoff_{mode}_{code} when gain_db=edge fall=1",
                       f"print cutoff_{mode}_{code}"]
