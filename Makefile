@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := gm_cell bias sf_buf cap_bank cal_inject cal_follower det_bias det_preamp det_sample det_cross det_gain det_store det_latch det_inv det_nor2 det_nand3 det_oai21
+CELLS := gm_cell bias sf_buf cap_bank cal_inject cal_follower det_bias det_preamp det_sample det_cross det_gain det_store det_latch det_inv det_delay det_lag det_nor2 det_nand3 det_oai21
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlist deps gds rules model rtl

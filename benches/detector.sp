@@ -11,6 +11,8 @@
 .include ../build/netlist/det_store.spice
 .include ../build/netlist/det_latch.spice
 .include ../build/netlist/det_inv.spice
+.include ../build/netlist/det_delay.spice
+.include ../build/netlist/det_lag.spice
 .include ../build/netlist/det_nor2.spice
 .include ../build/netlist/det_nand3.spice
 .include ../build/netlist/det_oai21.spice

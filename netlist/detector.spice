@@ -22,20 +22,15 @@ xg5 vdd vss pb wp wn d5p d5n det_gain
 xlat vdd vss d5p d5n ck en decision det_latch
 
 * strobe entry: sample and latch each drive two gate inputs
-xisb vdd vss sample sb det_inv wn=0.3u wp=0.6u l=0.13u
-xisd vdd vss sample sd0 det_inv wn=0.3u wp=0.6u l=0.13u
-xilb vdd vss latch lb det_inv wn=0.3u wp=0.6u l=0.13u
-xiwb vdd vss swap wb det_inv wn=0.3u wp=0.6u l=0.13u
-xiwt vdd vss wb wt det_inv wn=0.3u wp=0.6u l=0.13u
+xisb vdd vss sample sb det_inv wn=0.3u wp=0.6u
+xisd vdd vss sample sd0 det_inv wn=0.3u wp=0.6u
+xilb vdd vss latch lb det_inv wn=0.3u wp=0.6u
+xiwb vdd vss swap wb det_inv wn=0.3u wp=0.6u
+xiwt vdd vss wb wt det_inv wn=0.3u wp=0.6u
 
-* delay lines, about 4 ns a stage: they time the re-closing of the resets after the latch has decided
-xsd1 vdd vss sd0 sd1 det_inv wn=0.3u wp=0.3u l=2u
-xsd2 vdd vss sd1 sd2 det_inv wn=0.3u wp=0.3u l=2u
-xsd3 vdd vss sd2 sd3 det_inv wn=0.3u wp=0.3u l=2u
-xsd4 vdd vss sd3 sd4 det_inv wn=0.3u wp=0.3u l=2u
-xld1 vdd vss lb ld1 det_inv wn=0.3u wp=0.3u l=2u
-xld2 vdd vss ld1 ld2 det_inv wn=0.3u wp=0.3u l=2u
-xld3 vdd vss ld2 ld3 det_inv wn=0.3u wp=0.3u l=2u
+* delay lines: they time the re-closing of the resets after the latch has decided
+xsd vdd vss sd0 sd3 sd4 det_delay
+xld vdd vss lb ld3 ld4 det_delay
 
 * sampling strobes: the first sample opens rac as sample falls, the second rbc as latch rises. A falling
 * and a rising strobe cannot reach falling gates through the same number of inverting gates, so sample
@@ -43,17 +38,15 @@ xld3 vdd vss ld2 ld3 det_inv wn=0.3u wp=0.3u l=2u
 * the shorts rad and rbd, whose opening sets the sampled difference.
 xrac vdd vss sb sd4 en rac det_oai21 wn=0.6u wp=1.2u
 xrbc vdd vss latch ld3 en rbc det_oai21 wn=0.6u wp=1.2u
-xrab vdd vss rac rab det_inv wn=0.3u wp=0.6u l=0.5u
-xrad vdd vss rab rad det_inv wn=0.3u wp=0.6u l=0.5u
-xrbb vdd vss rbc rbb det_inv wn=0.3u wp=0.6u l=0.5u
-xrbd vdd vss rbb rbd det_inv wn=0.3u wp=0.6u l=0.5u
+xrad vdd vss rac rad det_lag
+xrbd vdd vss rbc rbd det_lag
 
 * track and swap switches open one inverter after rbd
-xrbo vdd vss rbd rbo det_inv wn=0.3u wp=0.6u l=0.13u
+xrbo vdd vss rbd rbo det_inv wn=0.3u wp=0.6u
 xgs vdd vss rbo wt gs det_nor2 wn=0.3u wp=1.2u
 xgc vdd vss rbo wb gc det_nor2 wn=0.3u wp=1.2u
-xgsb vdd vss gs gsb det_inv wn=0.3u wp=0.6u l=0.13u
-xgcb vdd vss gc gcb det_inv wn=0.3u wp=0.6u l=0.13u
+xgsb vdd vss gs gsb det_inv wn=0.3u wp=0.6u
+xgcb vdd vss gc gcb det_inv wn=0.3u wp=0.6u
 
 * latch clock: evaluates for three delay stages after latch falls
 xck vdd vss lb ld3 en ck det_nand3 wn=0.9u wp=0.6u
