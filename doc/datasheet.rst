@@ -28,8 +28,8 @@ Block diagram
 
 Four equal gm_cell transconductors, each with its own common-mode feedback, and two pairs of
 grounded capacitor banks form a two-integrator loop. The source follower sf_buf drives the next
-stage. A tone injector on node X, a phase detector on the output and the logic tune_ctrl make up the
-tuning loop.
+stage. A tone injector on node X, a phase detector on a replica of the output follower and the logic
+tune_ctrl make up the tuning loop.
 
 Pins
 ----

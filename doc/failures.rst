@@ -314,3 +314,28 @@ The first drift record (``make tune-records``) set ``temp`` in the control secti
 ``reset``, which reloads the header's ``.temp``, so every temperature read 5.00174 MHz and the script
 printed a drift of zero. The temperature is now set after the reset, and the script fails when a
 series does not move with the temperature.
+
+Decision noise over its budget
+------------------------------
+
+The first cut's detector, run through ``records/detector_noise.sp``, put 346 uV of noise on one vote
+at tt (0.43 % of the lock), where 0.25 % is the aim. The plan counted the sampling capacitors' kT/C
+and the preamp, but a replica follower at a quarter of sf_buf adds its own: sf_buf into 1.11 pF
+carries 100 uV rms differential at tt (.noise, scratch deck), so a quarter-size copy on a quarter
+of the load would carry about 200 uV per sample, 0.35 % per vote with a perfect detector. The
+replica is therefore a full copy of sf_buf (0.13 % per vote behind the detector's bandwidth).
+
+The first resize of the detector doubled the preamp's current with a 20/0.13 um pair and took the
+pairs to 50 fF. Its gain stayed at 4.2, because the short PMOS reached only gm/Id 11, and the
+detector read 0.30 % per vote. A 40/0.26 um pair at the same current reached gm/Id 14 and, with
+6.2 kohm loads, a gain of 5.7; with 97 fF pairs the detector reads 0.17 to 0.19 % and the whole
+path 0.21 to 0.23 % per vote at tt, slow_hot and fast_cold (doc/sizing.rst).
+
+Skew grown back by the larger pairs
+-----------------------------------
+
+With the matched strobe gates and the first cut's 24.6 fF pairs the second instant sat 27 ps later
+after its strobe than the first (detector bench, tt), against 89 ps for the first cut's block. With
+97 fF pairs it grew to 43 ps at tt and 60 ps at fast_hot. Both pairs load the preamp while the
+first sample is taken and only one while the second is, so the preamp's delay differs between the
+two instants. The spread over the corners (26 to 60 ps) is about 0.07 % of the lock, so it was left.

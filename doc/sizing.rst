@@ -188,7 +188,8 @@ The power bench reads 0.65 mW in wide mode at tt (limit 0.9 mW): 4 x 55 uA of ta
 of CMFB (now mirrored from the tail diode, with no diode of its own), 4 x 27.5 uA of tail diodes
 (the diode of the 1:2 mirror carries half the tail), 60 uA of followers and about 45 uA of
 reference, divider and bank diodes. The calibration blocks draw leakage only outside a
-calibration, and about 125 uA more during one.
+calibration. During one the detector draws 188 uA and the replica follower 61 uA at tt (detector
+and cal_follower benches).
 
 Cutoff over mismatch
 --------------------
@@ -406,48 +407,170 @@ node keeps 8.8 to 9.3 fF of drain junction and a loss under 2.5 nS. In a private
 differential at tt, 38.5 mV at slow_hot and 43.0 mV at fast_cold, and its common mode moves by
 under 1 mV.
 
-Phase detector (cal_sample)
----------------------------
+Replica follower (cal_follower)
+-------------------------------
 
-``cal_sample`` compares the output a quarter and three quarters of a tone period after the tone's
-rise. A continuous-time PMOS preamp (10/0.13 um pair, 72 uA tail at tt, 10.3 kohm rppd loads, gain
-4.2) sits on OUTP and OUTN at all times and adds about 30 fF a side to the next stage's load. Its
-outputs reach two pairs of 24.6 fF MIM caps through 2/0.13 um swap and track switches, which cross
-the sides while ``swap`` is high. Pair xa is released when ``sample`` falls (T/4) and pair xb when
-``latch`` rises (3T/4). Both pairs track the same preamp output, so the charge that the track
-switches inject as they open is common to both samples, and the preamp's own offset cancels in the
-difference. A second stage of two crossed PMOS pairs amplifies xa less xb, two more stages store
-their own offsets on series caps, and a DC-coupled fifth stage keeps the latch's kick off the held
-node. A StrongARM fires when ``latch`` falls, 50 ns after the second sample, and a set-reset latch
-holds ``decision`` until the next one, so tune_ctrl reads it at the next clock edge.
+The detector no longer sits on OUTP and OUTN. ``cal_follower`` copies sf_buf from Y (two NMOS
+followers of 8/0.5 um, sinks of 6/1 um mirrored 3:1 from sf_buf's own sink diode at ``isf``), so it
+runs at the follower's inversion level and common mode and carries the follower's term of the lock.
+Its outputs drive the detector and an on-chip MIM of 23.4 um a side (825 fF, typical) instead of the
+next stage's 1 pF. A pass switch joins the sinks' gates to ``isf`` while ``calen`` is high, and with
+``calen`` low it opens and a pull-down holds the gates at VSS, so the replica then draws leakage only.
 
-With ``calen`` low, series switches open the ``isam`` share and the mirror leg, every bias gate is
-held at a rail, and the resets close onto reference levels that then sit at VSS. The block takes
-eight bank fingers (5 uA) and draws about 114 uA at tt while it runs.
+The replica is a full copy, not a fraction. A quarter would need a quarter of the load, and its own
+noise rises as the load falls: sf_buf into 1.11 pF puts 100 uV rms of differential noise on its
+outputs (.noise, tt, a scratch deck), so a quarter-size copy would give about 200 uV per sample and
+0.35 % of the lock per vote from the follower alone (see the noise table below).
 
-The figures come from ``benches/cal_sample.sp``: the block alone, its inputs through 2 kohm and
-1 pF each at 0.40 V of common mode, the strobes at CLK / 4. The bench bisects the input step between
-the two sampling instants at which the decision flips (15.6 uV resolution), and times the instants
-that are really compared with a 5 MHz tone. The offset row samples tt in CI; slow_cold and fast_hot
-were sampled once with the same 30 seeds (``signoff sim signoff/biquad.toml cal_sample --samples
-30`` at each corner, schematic).
+The MIM was set so that the phase at 5 MHz equals sf_buf's into 1 pF plus the 110 fF route estimate
+of OUTP, with the detector's input (about 90 fF a side with Miller) and a 50 um route estimate
+(110 fF) on each replica output. ``benches/cal_follower.sp`` drives both from the same Y and reads
+(``signoff sim signoff/biquad.toml cal_follower --corner C``, schematics):
 
-==========  ============  ============  ===========  ===============  ============
-Corner      Offset mean   Sigma         3 sigma      Delay (ns)       Off current
-            (mV)          (mV)          (mV)                          (nA)
-==========  ============  ============  ===========  ===============  ============
-tt          +0.001        0.037         0.11         0.118            8.2
-slow_cold   +0.001        0.024         0.07         0.150            3.8
-slow_hot                                             0.136            8.9
-fast_cold                                            0.110            13
-fast_hot    +0.008        0.085         0.26         0.086            131
-==========  ============  ============  ===========  ===============  ============
+==========  ===========  ===========  ===========  =======  ===========  ========  ============
+Corner      Follower     Replica      Phase        Gain     Common       Replica   Replica off
+            phase (deg)  phase (deg)  error (deg)  ratio    mode error   on (uA)   (nA)
+                                                            (mV)
+==========  ===========  ===========  ===========  =======  ===========  ========  ============
+tt          -4.052       -4.049       +0.003       0.9998   0.000        60.7      3.2
+slow_cold   -3.762       -4.056       -0.294       0.9994   0.000        56.9      0.04
+slow_hot    -4.870       -5.175       -0.305       0.9992   0.000        58.7      9.6
+fast_cold   -3.418       -3.192       +0.226       1.0001   0.000        63.0      1.4
+fast_hot    -4.464       -4.095       +0.369       1.0003   0.000        63.9      120
+==========  ===========  ===========  ===========  =======  ===========  ========  ============
 
-The delay spreads by 0.064 ns over the corners, about 0.14 % of the lock. The off current is spread
-leakage over many devices, so it grows to 131 nA at fast_hot. Two simulator settings matter for this
-block: the latch decides from a few hundred microvolts, which a 0.5 ns time step gets wrong, so its
-bench forces 50 ps steps from just before the latch fires; and the held values on its floating nodes
-need ``reltol`` 1e-4 as a netlist option (at 1e-3 they move by about 0.5 mV).
+The gain and the common mode follow sf_buf exactly, so the detector sees the same D per percent of
+frequency as it did on the output. The phase error is the MIM's process spread against a load that
+the bench holds fixed: the replica is slower where the MIM is large (slow corners) and faster where
+it is small. At the lock's 0.81 degrees per percent (2Q radians per unit of frequency), the ends of
+that range, -0.31 and +0.37 degrees, shift the lock by 0.38 and 0.46 % against the follower on 1 pF. The first cut's
+output moved it +0.4 % per 100 fF of load, so the replica trades the load's tolerance for the MIM's.
+
+Phase detector (detector)
+-------------------------
+
+The detector compares the replica's output a quarter and three quarters of a tone period after the
+tone's rise. It keeps the first cut's circuit, now in one leaf a stage, joined by the hand-written
+``detector`` in netlist/detector.spice:
+
+=============  ===================================================================================
+Leaf           Contents
+=============  ===================================================================================
+det_bias       ``calen`` inverters, the ``isam`` mirror with its series switches, ``pb``, the
+               reference levels ``vr`` and ``vry`` and their pull-downs
+det_preamp     continuous-time PMOS preamp, always on the replica's outputs
+det_sample     track and swap switches with their dummies, the two CDS pairs and their resets
+det_cross      second stage: crossed pairs on xa and xb into shared loads
+det_gain       PMOS gain stage (third, fourth and the DC-coupled fifth)
+det_store      series capacitors that hold a stage's offset, with their resets (``side``)
+det_latch      StrongARM, its output inverters, the set-reset latch and the ``decision`` buffer
+det_inv,       the strobe gates and delay lines (``wn``, ``wp``, ``l``)
+det_nor2,
+det_nand3,
+det_oai21
+=============  ===================================================================================
+
+The fourth stage's store now has its side-to-side short like the others, so det_store serves all
+three.
+
+Decision noise
+~~~~~~~~~~~~~~
+
+About 0.8 mV of D per 1 % of frequency reaches the detector's input, as it reached the output before.
+The noise of one vote is that of two samples 100 ns apart, which are independent, and each sample
+holds the difference of the top and bottom plates of one CDS pair at the instant its resets open.
+``records/detector_noise.sp`` (``make detector-noise``) runs .noise of that difference with every reset
+and track switch closed, from Y through the replica and the preamp onto the sampling capacitors, so
+the switches' kT/C is in the integral, and refers it to the replica's output by the gain at 1 MHz. A
+second detector in the same deck gets the replica's DC level through noiseless 1 Hz filters, which
+separates the replica's share. Figures in uV rms per vote and in % of the lock per vote:
+
+==========  ==========  ===========  ==========  ===========  ==========  ===========
+Corner      Detector    Detector     Replica     Replica      Whole       Whole
+            (uV)        (%)          (uV)        (%)          (uV)        (%)
+==========  ==========  ===========  ==========  ===========  ==========  ===========
+tt          143         0.179        107         0.134        179         0.224
+slow_hot    148         0.185        113         0.141        186         0.232
+fast_cold   137         0.171        101         0.126        170         0.213
+==========  ==========  ===========  ==========  ===========  ==========  ===========
+
+With the first cut's sizes (24.6 fF pairs, a 10/0.13 um pair at 72 uA into 10.3 kohm) the same deck
+read 346 uV per vote at tt from the detector alone, 0.43 %. Of today's 143 uV at tt, the pairs' kT/C
+is about 73 uV (2kT/C across each pair, 97 fF, over the preamp's gain of 5.66 and two samples), and
+the rest is the preamp's own noise. Both fall with a larger C and a larger gain, so the pairs went to
+8 um MIM (97 fF) and the preamp to a 40/0.26 um pair at 71 uA a side into 6.2 kohm (gain 5.7 at tt,
+gm/Id 14, outputs near 0.44 V). The record leaves out the filter's own noise at Y and the stages
+after the sampling capacitors.
+
+The price is the delay in front of the samples and the current. The preamp and the sampling network
+put the instants that are compared 0.32 to 0.36 ns ahead of the strobes (below), where the first cut
+sat about 0.1 ns ahead. A constant delay is taken out with the lock's mean, and its spread over the
+corners, 43 ps, is about 0.1 % of the lock. The detector draws 188 uA at tt while it runs (first cut
+114 uA).
+
+Sampling instants
+~~~~~~~~~~~~~~~~~
+
+The first sample is taken as ``sample`` falls and the second as ``latch`` rises, and in both the
+resets are NMOS, so a falling strobe must reach a falling gate through an even number of inverting
+gates and a rising strobe through an odd number. The two paths can't have the same count. In the
+first cut the second path passed one gate more (an inverter and two NAND2 against an inverter and a
+NOR2). Now ``sample`` passes a light entry inverter and ``latch`` none, both then pass the same OAI21
+(``rac`` and ``rbc``, with ``en`` and the delayed strobe as its other inputs) and the same two
+L = 0.5 um inverters to the shorts ``rad`` and ``rbd``, whose opening sets each sample. Each strobe pin
+drives two gate inputs.
+
+The detector bench finds each instant with a 2 mV ramp 1 ns long across one strobe edge at a time,
+from a stiff source: the stored difference over the bench's gain places the instant in the ramp,
+against the strobe's own crossing of VDD/2 at the pin. A positive skew means the second instant sits
+later after its strobe than the first.
+
+==========  ============  ============  ==========
+Corner      First (ps)    Second (ps)   Skew (ps)
+==========  ============  ============  ==========
+tt          -340          -297          +43
+slow_cold   -363          -336          +26
+slow_hot    -357          -327          +31
+fast_cold   -330          -270          +59
+fast_hot    -319          -259          +60
+==========  ============  ============  ==========
+
+The first cut's block in the same bench read +89 ps at tt. Most of what is left is analog: while the
+first sample is taken both CDS pairs load the preamp, and while the second is taken only one does,
+so the preamp follows the input a little faster at the second instant. With the first cut's 24.6 fF
+pairs the new gates gave +27 ps. The skew's spread over the corners, 34 ps, is about 0.07 % of the
+lock at 0.2 % per 100 ps.
+
+Offset and off state
+~~~~~~~~~~~~~~~~~~~~
+
+The detector bench drives each input as the replica does, through 2 kohm (its output resistance at
+the follower's 70 MHz pole) into 0.935 pF (its MIM and route), at 0.40 V of common mode, with the
+strobes at CLK / 4. It bisects the input step between the two sampling instants at which the
+decision flips (3.9 uV resolution). The offset row samples tt in CI,
+and slow_cold and fast_hot were sampled once with the same 30 seeds (``signoff sim
+signoff/biquad.toml detector --corner C``, schematic).
+
+==========  ============  ============  ===========  ============
+Corner      Offset mean   Sigma         3 sigma      Off current
+            (mV)          (mV)          (mV)         (nA)
+==========  ============  ============  ===========  ============
+tt          +0.000        0.020         0.060        9.0
+slow_cold   -0.002        0.014         0.042        1.7
+slow_hot                                             11
+fast_cold                                            14
+fast_hot    -0.000        0.037         0.110        139
+==========  ============  ============  ===========  ============
+
+The first cut's block read 0.11, 0.07 and 0.26 mV at three sigma at the same corners. The
+0.110 mV at fast_hot is about 0.14 % of the lock as a dead zone.
+
+The off current is leakage spread over many devices and reaches 139 nA at fast_hot (limit 500 nA);
+slow_hot and fast_cold are from the nominal runs of the skew table.
+Two simulator settings matter for this block: the latch decides from a few hundred microvolts,
+which a 0.5 ns time step gets wrong, so its bench forces 50 ps steps from just before the latch
+fires; and the held values on its floating nodes need ``reltol`` 1e-4 as a netlist option (at 1e-3
+they move by about 0.5 mV).
 
 Cutoff tuning loop
 ------------------

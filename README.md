@@ -18,8 +18,8 @@ which gives the untrimmed filter.
             +------------------- Gm2 <--------------------+
             |                                             |
  INP/INN --Gm1--> X (C1, CMFB) --Gm3--> Y (C2, CMFB) --+--+--> sf_buf --> OUTP/OUTN
-        ^ tone (cal_inject)             ^              |     |
-        |                               +----- Gm4 <---+     +--> cal_sample --> decision
+        ^ tone (cal_inject)             ^              |  |
+        |                               +----- Gm4 <---+  +--> cal_follower --> detector --> decision
  C1 and C2 are cap_bank: fixed MIM and six switched units on code[5:0]
  IREF, MODE --> bias: cascoded PMOS bank, mode-steered shares, VCM divider, mode buffers
  CLK, RSTN, CAL --> tune_ctrl (SystemVerilog): code[5:0], tone, strobes, narrow-mode hold --> DONE
@@ -29,7 +29,8 @@ Four identical `gm_cell` transconductors (each with its own common-mode feedback
 grounded capacitor-bank pairs form a two-integrator loop with Q = 0.707. Gm2 is crossed and Gm4 is
 diode-connected. `bias` turns the 10 uA reference into the cells' tail currents, and `sf_buf` drives
 the next stage. The tuning loop adds `cap_bank` on each integrating node side, `cal_inject` on node
-X, `cal_sample` on the output and the logic `tune_ctrl` (rtl/). doc/sizing.rst explains every size.
+X, `cal_follower` (a copy of sf_buf on Y into an on-chip load) with the phase detector `detector` on
+its outputs, and the logic `tune_ctrl` (rtl/). doc/sizing.rst explains every size.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -97,8 +98,9 @@ These rows are the project's own: 5 MHz -+ 3 % in both modes, and the calibratio
 The least margin is at slow_hot (-2.4 % narrow, -2.6 % wide). A code step is 1.7 % of the cutoff at
 the low end of the bank and 0.9 % at the high end, while the lock's own error moves from 6.6 to 8.6 %
 over the corners, so the fixed code offset of six cannot centre every corner (doc/sizing.rst). The
-sampler's residual offset is 0.11 mV at three sigma of 30 samples at tt (limit 0.4 mV), and with
-CAL low the injector and sampler draw at most 22 nA and 131 nA (fast_hot, leakage).
+detector's residual offset is 0.06 mV at three sigma of 30 samples at tt (limit 0.4 mV), and with
+CAL low the injector, the replica follower and the detector draw at most 22 nA, 120 nA and 139 nA
+(fast_hot, leakage).
 
 The code tracks no temperature. At the code of a calibration at tt (28) the cutoff moves -0.29 %/K
 near -20 C and -0.27 to -0.28 %/K near 85 C (`make tune-records`, both modes), so after a
@@ -188,9 +190,9 @@ CI time, clean-clone runs of `.ci/run` on 8 cores: 1680 s and 1875 s (2026-12-25
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics gm_cell, bias, sf_buf, cap_bank, cal_inject and cal_sample, drawn in xschem |
+| xschem/ | leaf schematics gm_cell, bias, sf_buf, cap_bank, cal_inject, cal_follower and the detector's leaves (det_*), drawn in xschem |
 | rtl/ | tune_ctrl and its d_cosim wrapper |
-| netlist/ | `biquad.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad_cal`, `biquad`, wire loads) |
+| netlist/ | `biquad.spice` and `detector.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad_cal`, `biquad`, `detector`, wire loads) |
 | model/ | the Verilog-A modules and the model filter's netlist |
 | layout/ | `gm_cell.py`, which draws the cell; `rules.py`, the project's LU.b and wide-metal spacing measure; `plot.py` |
 | benches/ | ngspice testbenches, one per bench of the signoff configurations |
