@@ -338,4 +338,4 @@ With the matched strobe gates and the first cut's 24.6 fF pairs the second insta
 after its strobe than the first (detector bench, tt), against 89 ps for the first cut's block. With
 97 fF pairs it grew to 43 ps at tt and 60 ps at fast_hot. Both pairs load the preamp while the
 first sample is taken and only one while the second is, so the preamp's delay differs between the
-two instants. The spread over the corners (26 to 60 ps) is about 0.07 % of the lock, so it was left.
+two instants. The spread over the corners (27 to 60 ps) is about 0.07 % of the lock, so it was left.

@@ -505,7 +505,7 @@ after the sampling capacitors.
 The price is the delay in front of the samples and the current. The preamp and the sampling network
 put the instants that are compared 0.32 to 0.36 ns ahead of the strobes (below), where the first cut
 sat about 0.1 ns ahead. A constant delay is taken out with the lock's mean, and its spread over the
-corners, 43 ps, is about 0.1 % of the lock. The detector draws 188 uA at tt while it runs (first cut
+corners, 44 ps, is about 0.1 % of the lock. The detector draws 188 uA at tt while it runs (first cut
 114 uA).
 
 Sampling instants
@@ -523,23 +523,25 @@ drives two gate inputs.
 The detector bench finds each instant with a 2 mV ramp 1 ns long across one strobe edge at a time,
 from a stiff source: the stored difference over the bench's gain places the instant in the ramp,
 against the strobe's own crossing of VDD/2 at the pin. A positive skew means the second instant sits
-later after its strobe than the first.
+later after its strobe than the first (``signoff sim signoff/biquad.toml detector --corner C``, nominal
+runs, schematic).
 
 ==========  ============  ============  ==========
 Corner      First (ps)    Second (ps)   Skew (ps)
 ==========  ============  ============  ==========
-tt          -340          -297          +43
-slow_cold   -363          -336          +26
-slow_hot    -357          -327          +31
-fast_cold   -330          -270          +59
+tt          -341          -298          +43
+slow_cold   -363          -335          +27
+slow_hot    -357          -325          +32
+fast_cold   -330          -271          +59
 fast_hot    -319          -259          +60
 ==========  ============  ============  ==========
 
 The first cut's block in the same bench read +89 ps at tt. Most of what is left is analog: while the
 first sample is taken both CDS pairs load the preamp, and while the second is taken only one does,
 so the preamp follows the input a little faster at the second instant. With the first cut's 24.6 fF
-pairs the new gates gave +27 ps. The skew's spread over the corners, 34 ps, is about 0.07 % of the
-lock at 0.2 % per 100 ps.
+pairs the new gates gave +27 ps. The skew's spread over the corners, 33 ps, is about 0.07 % of the
+lock at 0.2 % per 100 ps. Over the 30 mismatch samples of the offset runs its sigma is 4.1 ps at tt,
+6.6 ps at slow_cold and 3.5 ps at fast_hot.
 
 Offset and off state
 ~~~~~~~~~~~~~~~~~~~~
@@ -555,17 +557,17 @@ signoff/biquad.toml detector --corner C``, schematic).
 Corner      Offset mean   Sigma         3 sigma      Off current
             (mV)          (mV)          (mV)         (nA)
 ==========  ============  ============  ===========  ============
-tt          +0.000        0.020         0.060        9.0
-slow_cold   -0.002        0.014         0.042        1.7
+tt          +0.000        0.020         0.059        9.1
+slow_cold   -0.001        0.013         0.041        1.8
 slow_hot                                             11
 fast_cold                                            14
-fast_hot    -0.000        0.037         0.110        139
+fast_hot    -0.000        0.037         0.110        143
 ==========  ============  ============  ===========  ============
 
 The first cut's block read 0.11, 0.07 and 0.26 mV at three sigma at the same corners. The
 0.110 mV at fast_hot is about 0.14 % of the lock as a dead zone.
 
-The off current is leakage spread over many devices and reaches 139 nA at fast_hot (limit 500 nA);
+The off current is leakage spread over many devices and reaches 143 nA at fast_hot (limit 500 nA);
 slow_hot and fast_cold are from the nominal runs of the skew table.
 Two simulator settings matter for this block: the latch decides from a few hundred microvolts,
 which a 0.5 ns time step gets wrong, so its bench forces 50 ps steps from just before the latch

@@ -18,7 +18,6 @@
 .include ../build/netlist/det_nor2.spice
 .include ../build/netlist/det_nand3.spice
 .include ../build/netlist/det_oai21.spice
-.include ../netlist/detector.spice
 .include ../netlist/biquad.spice
 
 .param vdd=1.2

@@ -99,7 +99,7 @@ The least margin is at slow_hot (-2.4 % narrow, -2.6 % wide). A code step is 1.7
 the low end of the bank and 0.9 % at the high end, while the lock's own error moves from 6.6 to 8.6 %
 over the corners, so the fixed code offset of six cannot centre every corner (doc/sizing.rst). The
 detector's residual offset is 0.06 mV at three sigma of 30 samples at tt (limit 0.4 mV), and with
-CAL low the injector, the replica follower and the detector draw at most 22 nA, 120 nA and 139 nA
+CAL low the injector, the replica follower and the detector draw at most 22 nA, 120 nA and 143 nA
 (fast_hot, leakage).
 
 The code tracks no temperature. At the code of a calibration at tt (28) the cutoff moves -0.29 %/K
