@@ -13,10 +13,11 @@
 .include ../build/netlist/det_store.spice
 .include ../build/netlist/det_latch.spice
 .include ../build/netlist/det_inv.spice
+.include ../build/netlist/det_delay.spice
+.include ../build/netlist/det_lag.spice
 .include ../build/netlist/det_nor2.spice
 .include ../build/netlist/det_nand3.spice
 .include ../build/netlist/det_oai21.spice
-.include ../netlist/detector.spice
 .include ../netlist/biquad.spice
 
 .param vdd=1.2
