@@ -60,11 +60,12 @@ def response_deck(header, cells, vdd):
     # With the detector on, the operating point fails the direct and stepping methods and ends in a
     # transient one anyway, so it starts there. Y's DC offset from a current into X does not depend on
     # the code, so one cancellation serves all.
+    # Each op makes a new plot, so the first offset is carried over as a variable.
     lines += ["optran 0 0 0 50n 2u 0",
-              "op", "let offset0 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
+              "op", "let offset0 = v(xdut.xcore.yp)-v(xdut.xcore.yn)", "set first = $&offset0",
               "alter IX dc = 1u", "op", "let offset1 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
-              "let cancel = -1u * offset0 / (offset1 - offset0)", "alter IX dc = $&cancel", "op",
-              "let static_tone_offset_mv = 1e3 * offset0",
+              "let cancel = -1u * ($first) / (offset1 - ($first))", "alter IX dc = $&cancel", "op",
+              "let static_tone_offset_mv = 1e3 * ($first)",
               "let cancelled_offset_mv = 1e3 * (v(xdut.xcore.yp)-v(xdut.xcore.yn))",
               "print static_tone_offset_mv cancelled_offset_mv"]
     for code in range(CODES):
