@@ -1,5 +1,6 @@
 # gigue-biquad build and checks
 SHELL := /bin/bash
+comma := ,
 .SHELLFLAGS := -e -o pipefail -c
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -130,19 +131,44 @@ offset-samples: deps netlist gds
 	signoff sim signoff/biquad.toml offset --corner tt --samples 300 | tee build/records/offset_300.txt
 	python3 records/offset_samples.py build/signoff/biquad.sim.offset/spec/offset --corner tt --out build/records/offset_300.csv
 
-# the tuning loop's lock point split into its terms, from .ac runs at every code (about 4 minutes a corner)
-.PHONY: lock-terms tune-records detector-noise
-CORNERS := tt slow_cold slow_hot fast_cold fast_hot
-lock-terms: deps netlist gds model
-	@mkdir -p build/records
-	for corner in $(CORNERS); do signoff sim records/tune.toml lock_terms --corner $$corner; done | tee build/records/lock_terms.txt
+# Records of the tuning loop, written to doc/records with the command that made them. Each runs its corners
+# at once, one ngspice thread a corner.
+.PHONY: lock-terms tune-corners correction tune-records plate-steps detector-noise
+CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
+N0 ?= $(shell sed -n 's/.*parameter int N0 = \([0-9]*\).*/\1/p' rtl/tune_ctrl.sv)
 
-# one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, the drift at the code of a calibration,
-# and the calibration at every corner with reltol 1e-4
+# the lock point split into its terms, and the cutoff at every code, from .ac runs (about 15 minutes)
+lock-terms: deps netlist gds model
+	@mkdir -p doc/records
+	{ echo "# make $@: signoff sim records/tune.toml lock_terms --corner $(CORNERS) -j 5 --out build/records/lock_terms"; signoff sim records/tune.toml lock_terms --corner $(CORNERS) -j 5 --out build/records/lock_terms; } | tee doc/records/lock_terms.txt
+	for corner in $(subst $(comma), ,$(CORNERS)); do for mode in narrow wide; do \
+	  cp build/records/lock_terms/spec/lock_terms/$$corner/cutoff_$$mode.txt doc/records/$${corner}_cutoff_$$mode.txt; done; done
+
+# one calibration a corner, as CI runs it (about 10 minutes)
+tune-corners: deps netlist gds model rtl
+	@mkdir -p doc/records
+	{ echo "# make $@: signoff sim signoff/biquad.toml tune --corner $(CORNERS) -j 5 --out build/records/tune"; signoff sim signoff/biquad.toml tune --corner $(CORNERS) -j 5 --out build/records/tune; } | tee doc/records/tune_corners.txt
+
+# the correction's K and H for the bank's N0, from the two records above
+correction: deps
+	python3 records/correction.py --searches doc/records/tune_corners.txt --tables doc/records --n0 $(N0) | tee doc/records/correction.txt
+
+# calibrations with 0.5 pF and 2 pF on each output, with CAL tied high, with a -50 dBFS tone at 5 MHz on the
+# input, and the drift at a calibrated code (about 25 minutes on 8 cores)
 tune-records: deps netlist gds model rtl
-	@mkdir -p build/records
-	for bench in tune_input tune_drift; do signoff sim records/tune.toml $$bench --corner tt; done | tee build/records/tune_records.txt
-	signoff sim records/tune.toml tune_fine | tee build/records/tune_fine.txt
+	@mkdir -p doc/records build/records
+	{ echo "# make $@: signoff sim records/tune.toml tune_load_small tune_load_large --corner slow_hot,fast_cold -j 4 --out build/records/tune_load"; \
+	  signoff sim records/tune.toml tune_load_small tune_load_large --corner slow_hot,fast_cold -j 4 --out build/records/tune_load; } \
+	  > doc/records/tune_load.txt 2>&1 & load=$$!; \
+	{ echo "# make $@: signoff sim records/tune.toml tune_tied tune_input tune_drift --corner tt -j 3 --out build/records/tune_tt"; \
+	  signoff sim records/tune.toml tune_tied tune_input tune_drift --corner tt -j 3 --out build/records/tune_tt; } \
+	  > doc/records/tune_tt.txt 2>&1; typical=$$?; wait $$load; loads=$$?; cat doc/records/tune_load.txt doc/records/tune_tt.txt; \
+	test $$typical -eq 0 -a $$loads -eq 0
+
+# the detector's difference after MSB code steps against the code held, and over 20 us after a step
+plate-steps: deps netlist gds model
+	@mkdir -p doc/records
+	{ echo "# make $@: signoff sim records/tune.toml plate_steps --corner slow_hot --out build/records/plate_steps"; signoff sim records/tune.toml plate_steps --corner slow_hot --out build/records/plate_steps; } | tee doc/records/plate_steps.txt
 
 # decision noise of one vote, replica follower and detector, at the corners of the noise table in doc/sizing.rst
 detector-noise: deps netlist

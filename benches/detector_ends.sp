@@ -5,24 +5,17 @@
 .lib cornerCAP.lib cap_typ
 .include fixture.spice
 
-* code 0 leaves the filter too fast at every corner and code 127 too slow, so every decision is known
-.param vdd=1.2 code=0
-.param b6={floor(code/64)} b5={floor(code/32)-2*floor(code/64)} b4={floor(code/16)-2*floor(code/32)}
-.param b3={floor(code/8)-2*floor(code/16)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)}
-.param b0={code-2*floor(code/2)}
+* code 0 leaves the filter too fast at every corner and code 127 too slow, so every decision is known:
+* code 0 from power-up, then every bit steps high at 3.2 us
+.param vdd=1.2
 VVDD VDD 0 pwl(0 0 1u {vdd})
 IREF VDD IREF 10u
 VMODE SMODE 0 0
 VINP SINP VCM 0
 VINN SINN VCM 0
-VB6 c6 0 {b6*vdd}
-VB5 c5 0 {b5*vdd}
-VB4 c4 0 {b4*vdd}
-VB3 c3 0 {b3*vdd}
-VB2 c2 0 {b2*vdd}
-VB1 c1 0 {b1*vdd}
-VB0 c0 0 {b0*vdd}
-xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM c6 c5 c4 c3 c2 c1 c0 clear calen tone sample latch swap DEC biquad_cal
+VCODE code 0 pwl(0 0 3.2u 0 3.2002u {vdd})
+xdut VDD 0 INP INN OUTP OUTN IREF MODE VCM code code code code code code code clear calen tone sample latch swap
++ DEC biquad_cal
 
 * the strobes of tune_ctrl at CLK / 4 = 5 MHz with 200 ps edges: tone high for the period's first half,
 * sample for its first quarter, latch for its last, swap every other period; clear closes every unit
@@ -39,17 +32,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-3
+tran 1n 4.85u 0 10n
+meas tran supply find v(VDD) at=2u
+
+* A vote's decision is read 250 ns after its period starts, as tune_ctrl reads it, and its swap is the
+* level during that period. Four votes at code 0 after the supply, the bias and the plates have settled,
+* and four at code 127 after the three periods that tune_ctrl leaves a trial code to settle.
 foreach end 0 127
-  alterparam code=$end
-  reset
-  tran 1n 4.05u 0 10n
-  * a vote's decision is read 250 ns after its period starts, as tune_ctrl reads it; its swap is the level
-  * during that period. Votes start 2.4 us in, after the supply, the bias and the plates have settled.
-  meas tran supply find v(VDD) at=2u
+  if $end eq 0
+    let start = 2.4u
+  else
+    let start = 3.8u
+  end
   let votes = 0
   let wrong = 0
-  let start = 2.4u
-  while start < 3.75u
+  while votes < 4
     let at_decision = start + 250n
     let at_swap = start + 100n
     meas tran dec_raw find v(DEC) at=$&at_decision
@@ -64,9 +61,8 @@ foreach end 0 127
     let start = start + 200n
   end
   let wrong_decisions_code$end = wrong
-  let votes_code$end = votes
-  print wrong_decisions_code$end votes_code$end
-  wrdata detector_ends_code$end v(DEC) v(swap) v(latch) v(OUTP)-v(OUTN)
+  print wrong_decisions_code$end
 end
+wrdata detector_ends v(DEC) v(swap) v(latch) v(OUTP)-v(OUTN)
 .endc
 .end

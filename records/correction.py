@@ -29,7 +29,7 @@ def searches(path):
 def table(path):
     """{code: cutoff in MHz} from a lock_terms cutoff record."""
     rows = {}
-    lines = Path(path).read_text().splitlines()
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     if not lines or lines[0].split() != ["code", "cutoff_mhz"]:
         raise Failure(f"{path} is not a table of code and cutoff_mhz")
     for line in lines[1:]:

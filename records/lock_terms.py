@@ -12,6 +12,7 @@ detector's own delay are left to the transient calibration. The calibration bloc
 leaves on one side of X."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -61,7 +62,7 @@ def response_deck(header, cells, vdd):
     # transient one anyway, so it starts there. Y's DC offset from a current into X does not depend on
     # the code, so one cancellation serves all.
     # Each op makes a new plot, so the first offset is carried over as a variable.
-    lines += ["optran 0 0 0 50n 2u 0",
+    lines += ["save v(xdut.xcore.yp) v(xdut.xcore.yn) v(xdut.xcore.fp) v(xdut.xcore.fn)", "optran 0 0 0 50n 2u 0",
               "op", "let offset0 = v(xdut.xcore.yp)-v(xdut.xcore.yn)", "set first = $&offset0",
               "alter IX dc = 1u", "op", "let offset1 = v(xdut.xcore.yp)-v(xdut.xcore.yn)",
               "let cancel = -1u * ($first) / (offset1 - ($first))", "alter IX dc = $&cancel", "op",
@@ -72,7 +73,7 @@ def response_deck(header, cells, vdd):
         lines += code_lines(code, vdd) + [
             f"ac lin {HARMONICS} {TONE:g} {HARMONICS * TONE:g}",
             "let y = v(xdut.xcore.yp)-v(xdut.xcore.yn)", "let r = v(xdut.xcore.fp)-v(xdut.xcore.fn)",
-            f"wrdata response_{code}.txt y r"]
+            f"wrdata response_{code}.txt y r", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -80,13 +81,14 @@ def cutoff_deck(header, cells, vdd, codes):
     """The untrimmed filter's cutoff at each code, calibration blocks off."""
     lines = circuit(header, cells, vdd, "lock_terms: cutoff at every code", False)
     lines[4] += " probe=0"
+    lines.append("save v(OUTP) v(OUTN)")
     for code in codes:
         lines += code_lines(code, vdd)
         for mode, wide in (("narrow", 0), ("wide", 1)):
             lines += [f"alter VMODE dc = {wide * vdd}", "ac dec 200 1meg 20meg",
                       "let gain_db = db(v(OUTP)-v(OUTN))", "meas ac dc_db find gain_db at=1meg",
                       "let edge = dc_db - 3", f"meas ac cutoff_{mode}_{code} when gain_db=edge fall=1",
-                      f"print cutoff_{mode}_{code}"]
+                      f"print cutoff_{mode}_{code}", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -173,7 +175,8 @@ def main(argv):
         for term, lock in locks.items():
             print(f"cutoff_{mode}_mhz_{term} = {interpolate(table, lock):.5g}")
         with open(folder / f"cutoff_{mode}.txt", "w") as record:
-            record.write("code cutoff_mhz\n" + "".join(f"{code} {table[code]:.6g}\n" for code in codes))
+            record.write(f"# {mode} cutoff at every code, {os.environ.get('SIGNOFF_CORNER', 'no corner')}, written by "
+                         "records/lock_terms.py\ncode cutoff_mhz\n" + "".join(f"{code} {table[code]:.6g}\n" for code in codes))
 
 
 if __name__ == "__main__":

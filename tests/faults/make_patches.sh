@@ -108,3 +108,25 @@ PYTHON
   differences rtl/tune_ctrl.sv
 } > "$root/tests/faults/correction_truncated.patch"
 (cd "$root" && patch -p1 --dry-run -s < tests/faults/correction_truncated.patch)
+
+# the detector's decision held low: the latch's output goes nowhere and an inverter with its input on vdd
+# drives the pin
+fresh netlist/detector.spice
+level="$work/b/netlist/detector.spice"
+latch='xlat vdd vss d5p d5n ck en decision det_latch'
+[ "$(grep -cxF "$latch" "$level")" -eq 1 ] || { echo "expected one det_latch driving decision in netlist/detector.spice" >&2; exit 1; }
+python3 - "$level" "$latch" <<'PYTHON'
+import sys
+path, latch = sys.argv[1], sys.argv[2]
+stuck = latch.replace(" decision ", " latched ") + "\nxstuck vdd vss vdd decision det_inv wn=0.3u wp=0.6u"
+text = open(path).read()
+open(path, "w").write(text.replace(latch + "\n", stuck + "\n"))
+PYTHON
+{
+  printf 'Deliberate test bug: the decision pin of the detector is driven by an inverter whose input is\n'
+  printf 'tied to vdd, and the latch drives a net that goes nowhere, so the decision reads 0 ("too slow")\n'
+  printf 'whatever the filter does. With the swap undone, half of the votes at each end of the code are\n'
+  printf 'then wrong, which the detector_ends bench counts. Written by tests/faults/make_patches.sh.\n\n'
+  differences netlist/detector.spice
+} > "$root/tests/faults/decision_stuck.patch"
+(cd "$root" && patch -p1 --dry-run -s < tests/faults/decision_stuck.patch)
