@@ -322,3 +322,148 @@ extracted gm_cell and the schematics of the other blocks) and from ``make lock-t
      - serious
      - Each run of layout/gm_cell.py imports the library with a temporary folder of its own.
      - a test that runs the script four times at once; the faults in CI
+
+Review of the tuning loop's first cut and of the revised plan
+-------------------------------------------------------------
+
+The first cut of the calibrated mode (a 6-bit bank, the detector on OUTP and OUTN, a fixed code
+offset) was reviewed by reading its blocks and logic and by calibrations and fixed-code transients at
+slow_hot and at conditions that CI does not use (cases 41 to 51). The revised plan was then reviewed
+by reading and arithmetic from the first cut's measured terms (cases 52 to 57). The loop was rebuilt
+after both. Unless a row names another run, its figures come from the tune bench at the five corners
+(``make tune-corners``, doc/records/tune_corners.txt) with the extracted gm_cell and the schematics of
+the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 41
+     - The search voted on a bank that was still moving. The off units' plates crept up through a
+       subthreshold keeper for microseconds after each code step (0.33 V by the first vote on the
+       MSB at slow_hot), so the detector's difference wandered across zero during a bit's votes and
+       the search ended one code off the settled answer.
+     - serious
+     - The keeper is gone. An off plate stays at VSS, where its own switch left it with no voltage
+       across the open channel, and ``clear`` closes every unit once in reset (without a clock) and
+       for the first tone period of each calibration, so a plate that the supply ramp lifted is back
+       at VSS before the first vote. Nothing holds the plates after DONE, so nothing draws current
+       for them.
+     - the plate-step record (``make plate-steps``, doc/records/plate_steps.txt); cap_bank_step at the
+       five corners
+   * - 42
+     - A fixed code offset can't centre a lock error that is a fraction of frequency with a step that
+       is a fixed capacitance, and the search truncates.
+     - serious
+     - Seven bits with an LSB of 0.6 % of C_nom, and a correction in proportion after the search,
+       c = s + ((K (s + N0) + H + 512) >> 10), with K, N0 and H chosen from the five corners'
+       calibrations and the cutoff at every code (``make correction``, doc/sizing.rst).
+     - cal_cutoff_narrow and cal_cutoff_wide; cal_cutoff_narrow_aim and cal_cutoff_wide_aim at
+       5 MHz -+1.5 %
+   * - 43
+     - The calibration bench passed with a dead detector, because the code that a stuck decision
+       leaves happened to fall inside the row at slow_hot.
+     - serious
+     - The tune bench prints the search's result and fails when it ends at either end of the code,
+       when the correction clamps, or when the raw decisions follow fewer than half of the swaps.
+       The detector_ends bench holds the bank at code 0 and at code 127 and counts wrong decisions,
+       and the fault decision_stuck is aimed at it.
+     - detector_ends_low and detector_ends_high at the five corners; the fault decision_stuck
+   * - 44
+     - The output's load and follower were inside the loop: 0.4 % of lock per 100 fF on OUTP and
+       OUTN.
+     - moderate
+     - The detector senses cal_follower, a full-size replica of sf_buf from Y into an on-chip MIM
+       load that gives it the follower's pole with 1 pF on the outputs.
+     - the load-swing calibrations (``make tune-records``, doc/records/tune_load.txt)
+   * - 45
+     - DONE rose 200 ns after calen fell, before the mode's return and the final code step had
+       settled.
+     - moderate
+     - DONE rises DONE_WAIT clock periods after calen falls, and the tune bench reads the output
+       common mode at DONE against its level 1.5 us later.
+     - cal_done_settled at the five corners
+   * - 46
+     - The second sampling instant passed one gate more than the first.
+     - minor
+     - The two strobes now pass the same OAI21 and the same two-inverter lag to the shorts that set
+       the samples, and sample alone passes one light entry inverter, because a falling and a
+       rising strobe can't reach falling gates through the same count. The residual skew is
+       +26 to +60 ps over the corners (detector bench).
+     - the detector bench's skew figures, doc/sizing.rst
+   * - 47
+     - A stopped clock froze the calibration on, with the tone's DC current on X and the detector
+       drawing current, and no time-out.
+     - minor
+     - The port table asks for CLK from CAL to DONE.
+     - the README's port table
+   * - 48
+     - A CAL held high through reset started a calibration while DONE stood high for about 325 ns,
+       and what DONE said after a mid-run reset was not written down.
+     - moderate
+     - DONE is masked, without a clock, while CAL is high and not yet taken up by the synchroniser,
+       so a CAL held through reset gives one calibration and no DONE pulse before it. With CAL low,
+       DONE high after RSTN means the reset code 58 (the untrimmed filter).
+     - tune_ctrl's testbench (CAL through reset, RSTN mid-run, CAL with the clock stopped); the
+       calibration with CAL tied high (doc/records/tune_tt.txt)
+   * - 49
+     - The tune bench wrote the compiled logic's absolute path into the deck, and ngspice lowercases
+       it, so a clone under a folder with capitals failed late.
+     - minor
+     - The .vvp is copied beside the deck and named without a path.
+     - tests/test_tune.py runs the logic through its bridges from a folder with capitals
+   * - 50
+     - About thirty figures in the documents disagreed with the runs they cited, and the records
+       behind some were not committed.
+     - moderate
+     - The calibrated tables are generated by records/calibrated_tables.py from records committed in
+       doc/records, each with the command that made it, and each prose figure names its run.
+     - doc/tables; doc/records
+   * - 51
+     - The detector was one sheet of 163 devices, the bank's unit slice was typed out six times,
+       and the command benches borrowed their run helpers from other scripts.
+     - minor
+     - The detector is a hand-written level over its leaves (preamp, sampling network, gain stages,
+       store, latch, gates and delays), the bank places seven cap_unit instances, and
+       measure/spice.py runs ngspice and reads its figures for every command bench.
+     - a reader; the headroom bench's device count
+   * - 52
+     - Sensing Y instead of the output would widen the lock's spread, because the follower's term
+       rises with temperature while the rest fall.
+     - serious
+     - The replica keeps the follower's term and drops the next stage's load.
+     - the lock terms (``make lock-terms``, doc/records/lock_terms.txt)
+   * - 53
+     - The decision's noise was in no budget, and a transient can't show it.
+     - serious
+     - 97 fF sampling capacitors and a larger preamp put the detector and the replica at 0.21 to
+       0.23 % of frequency per vote (``make detector-noise``). The filter's own noise at Y is not
+       in that figure.
+     - the detector's noise record in doc/sizing.rst
+   * - 54
+     - No keeper settles an off plate in time, and a precharge from VCM dips it.
+     - serious
+     - Plates at VSS, as case 41.
+     - as case 41
+   * - 55
+     - The correction's arithmetic missed its budget with K / 64 steps.
+     - serious
+     - K / 1024 steps with an added half and a shift; the testbench checks the correction at every
+       search result against a reference in real arithmetic.
+     - tune_rtl_failures; the calibrated rows
+   * - 56
+     - Seven bits and a settling wait would take each calibration past 19 us.
+     - moderate
+     - A bit ends when five decisions agree (at most nine) and the start waits four periods.
+     - cal_time at the five corners
+   * - 57
+     - A -40 dBFS input tone at 5 MHz in step with the calibration moved the first cut's lock by a
+       code.
+     - moderate
+     - The port table asks for the input below -50 dBFS from CAL to DONE.
+     - the input record (``make tune-records``, doc/records/tune_tt.txt)

@@ -36,6 +36,9 @@ EDGE = 200e-12
 AFTER_DONE = 1.5e-6
 LONGEST = CAL + 22e-6
 
+# Step ceiling of the calibration's transient
+STEP = 2e-9
+
 # The code lines show the search's result for one tone period after calen falls, then the corrected code
 SEARCH_READ = 100e-9
 
@@ -104,12 +107,12 @@ def logic_lines(vdd):
     ]
 
 
-def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6, reltol=1e-3, load=1e-12, cal=CAL):
+def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6, reltol=1e-3, load=1e-12, cal=CAL,
+                   step=STEP):
     deck = preamble(header, cells, "tune: calibration from power-up, tune_ctrl in d_cosim")
     deck += [
-        "* reltol 1e-3 halves the run time; against 1e-4 the output moved by under 40 uV and no decision",
-        "* changed over the first 3 us of a calibration at tt",
-        f".option reltol={reltol:g}",
+        "* Gear's damping and a 10 ns step ceiling put the sampled difference 2.7 mV (3 codes) off at",
+        "* slow_hot; the trapezoidal rule with a 2 ns ceiling is within 0.04 mV of 0.5 ns (doc/failures.rst)",
         f".param vdd={vdd} wide={wide} peak={tone_peak} freq={tone_freq} load={load:g}",
         f"VVDD VDD 0 pwl(0 0 {RAMP} {{vdd}})",
         "IREF VDD IREF 10u",
@@ -140,10 +143,11 @@ def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6, rel
         "",
         ".control",
         "set num_threads=1",
+        f"option reltol={reltol:g} method=trap",
         "save " + " ".join(f"v({pin})" for pin in LOGIC_PINS) + " v(DEC) v(OUTP) v(OUTN) v(CAL)",
         "* the run pauses as DONE rises and goes on for a while to read the settled output",
         f"stop when time > {max(cal, RESET) + 10 * CLOCK_PERIOD:g} when v(DONE) > {vdd / 2:g}",
-        f"tran 1n {LONGEST:g} 0 10n",
+        f"tran 1n {LONGEST:g} 0 {step:g}",
         "let paused = time[length(time)-1]",
         f"let until = paused + {AFTER_DONE:g}",
         "delete all",
@@ -295,6 +299,7 @@ def main(argv):
                         "the narrow full scale (80 mVppd)")
     parser.add_argument("--input-freq", type=float, default=4.9e6, help="that tone's frequency in Hz")
     parser.add_argument("--reltol", type=float, default=1e-3, help="the transient's reltol (default 1e-3)")
+    parser.add_argument("--step", type=float, default=STEP, help=f"the transient's step ceiling in s (default {STEP:g})")
     parser.add_argument("--load", type=float, default=1e-12, help="capacitance on each output in F (default 1 pF)")
     parser.add_argument("--cal-tied", action="store_true", help="CAL tied high from power-up instead of raised")
     parser.add_argument("--temps", type=float, nargs="+", help="after the calibration, the cutoff at these "
@@ -311,7 +316,7 @@ def main(argv):
     shutil.copyfile(COSIM, place / COSIM.name)
     peak = 0.0 if arguments.input_dbfs is None else FULL_SCALE_PEAK * 10 ** (arguments.input_dbfs / 20)
     deck = transient_deck(header, cells, vdd, arguments.wide, peak, arguments.input_freq, arguments.reltol,
-                          arguments.load, 0.0 if arguments.cal_tied else CAL)
+                          arguments.load, 0.0 if arguments.cal_tied else CAL, arguments.step)
     text = ngspice(deck, place)
     log = (place / "run.log").read_text()
     if COSIM_WARNING.search(log):
