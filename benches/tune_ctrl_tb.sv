@@ -311,8 +311,8 @@ module tune_ctrl_tb;
 
     always #(CLOCK_PERIOD / 2) if (clock_running) clk = !clk;
 
-    // The placeholder correction, none at all, and one that takes codes away and clamps at 0
-    tune_channel #(.K(72), .N0(108), .H(550), .DONE_WAIT(16)) placeholder (
+    // The product's correction, none at all, and one that takes codes away and clamps at 0
+    tune_channel #(.K(72), .N0(109), .H(2000), .DONE_WAIT(16)) product (
         .clk(clk), .rst_n(rst_n), .cal(cal)
     );
 
@@ -340,9 +340,9 @@ module tune_ctrl_tb;
     endfunction
 
     task automatic set_model(input real target, input real offset, input real noise);
-        placeholder.model.target = target;
-        placeholder.model.offset = offset;
-        placeholder.model.noise = noise;
+        product.model.target = target;
+        product.model.offset = offset;
+        product.model.noise = noise;
         plain.model.target = target;
         plain.model.offset = offset;
         plain.model.noise = noise;
@@ -352,19 +352,19 @@ module tune_ctrl_tb;
     endtask
 
     task automatic check_reset(input string label);
-        placeholder.check_reset(label);
+        product.check_reset(label);
         plain.check_reset(label);
         lowered.check_reset(label);
     endtask
 
     task automatic check_still(input logic wanted_done, input string label);
-        placeholder.check_still(wanted_done, label);
+        product.check_still(wanted_done, label);
         plain.check_still(wanted_done, label);
         lowered.check_still(wanted_done, label);
     endtask
 
     function automatic int ended();
-        ended = placeholder.calibrations + plain.calibrations + lowered.calibrations;
+        ended = product.calibrations + plain.calibrations + lowered.calibrations;
     endfunction
 
     // CAL is moved 10 ns after a rising edge and held for four clock cycles
@@ -388,30 +388,30 @@ module tune_ctrl_tb;
         repeat (3) @(posedge clk);
     endtask
 
-    // Edges from CAL to the placeholder channel's DONE
+    // Edges from CAL to the product channel's DONE
     int cal_rise_edges = -1;
     always @(posedge cal) if (rst_n === 1'b1) cal_rise_edges = 0;
     always @(posedge rst_n) if (cal === 1'b1) cal_rise_edges = 0;
     always @(posedge clk) if (cal_rise_edges >= 0) cal_rise_edges++;
-    always @(posedge placeholder.done) begin
+    always @(posedge product.done) begin
         if (rst_n === 1'b1 && cal_rise_edges > 0) begin
             if (cal_rise_edges < shortest_cycles)
                 shortest_cycles = cal_rise_edges;
             if (cal_rise_edges > longest_cycles)
                 longest_cycles = cal_rise_edges;
-            if (cal_rise_edges != 3 + 17 + 4 * (7 * 3 + placeholder.calibration_decisions) + 16)
+            if (cal_rise_edges != 3 + 17 + 4 * (7 * 3 + product.calibration_decisions) + 16)
                 fail($sformatf("DONE %0d edges after CAL, with %0d decisions", cal_rise_edges,
-                               placeholder.calibration_decisions));
+                               product.calibration_decisions));
         end
         cal_rise_edges = -1;
     end
 
     task automatic check_search(input int low, input int high, input string label);
-        if (placeholder.search_result < low || placeholder.search_result > high
-            || plain.search_result != placeholder.search_result
-            || lowered.search_result != placeholder.search_result)
+        if (product.search_result < low || product.search_result > high
+            || plain.search_result != product.search_result
+            || lowered.search_result != product.search_result)
             fail($sformatf("%s: searches ended on %0d, %0d, %0d, expected %0d to %0d", label,
-                           placeholder.search_result, plain.search_result, lowered.search_result,
+                           product.search_result, plain.search_result, lowered.search_result,
                            low, high));
     endtask
 
@@ -439,7 +439,7 @@ module tune_ctrl_tb;
         #13 rst_n = 1'b1;
         repeat (5) @(posedge clk);
         #1 check_still(1'b1, "after reset");
-        if (placeholder.code !== 7'd58)
+        if (product.code !== 7'd58)
             fail("reset code not 58");
 
         // Every search result from 0 to 127: targets from below code 0 to above 127
@@ -449,7 +449,7 @@ module tune_ctrl_tb;
             calibrate(target, 0.0, 0.0, wanted, wanted, $sformatf("target %.2f", target));
         end
         for (int result = 0; result < 128; result++)
-            if (!(placeholder.searched[result] && plain.searched[result] && lowered.searched[result]))
+            if (!(product.searched[result] && plain.searched[result] && lowered.searched[result]))
                 fail($sformatf("no calibration ended on search result %0d", result));
 
         // Detector offsets under a code and of several codes, both signs
@@ -484,12 +484,12 @@ module tune_ctrl_tb;
             end
         end
         for (int count = 5; count <= 9; count++)
-            if (placeholder.bits_by_decisions[count] == 0)
+            if (product.bits_by_decisions[count] == 0)
                 fail($sformatf("no bit took %0d decisions", count));
 
         // CAL raised again in the middle of the search and while DONE is pending
         earlier = ended();
-        started = placeholder.starts;
+        started = product.starts;
         set_model(12.38, 0.0, 0.0);
         pulse_cal();
         repeat (150) @(posedge clk);
@@ -497,13 +497,13 @@ module tune_ctrl_tb;
         pulse_cal();
         wait_done(earlier, 4, "CAL again during the search");
         check_search(100, 100, "CAL again during the search");
-        if (placeholder.starts - started != 2)
-            fail($sformatf("%0d starts for two CAL pulses", placeholder.starts - started));
+        if (product.starts - started != 2)
+            fail($sformatf("%0d starts for two CAL pulses", product.starts - started));
 
         earlier = ended();
         set_model(40.16, 0.0, 0.0);
         pulse_cal();
-        wait (placeholder.calen === 1'b0 && plain.calen === 1'b0);
+        wait (product.calen === 1'b0 && plain.calen === 1'b0);
         set_model(9.57, 0.0, 0.0);
         #10 cal = 1'b1;
         repeat (4) @(posedge clk);
@@ -513,7 +513,7 @@ module tune_ctrl_tb;
 
         // CAL held high through a reset: one calibration after it, and DONE low until it ends
         earlier = ended();
-        started = placeholder.starts;
+        started = product.starts;
         set_model(77.45, 0.0, 0.0);
         @(posedge clk);
         #13 rst_n = 1'b0;
@@ -525,9 +525,9 @@ module tune_ctrl_tb;
         check_search(77, 77, "CAL high through reset");
         repeat (200) @(posedge clk);
         #1 check_still(1'b1, "CAL still high after its calibration");
-        if (placeholder.starts - started != 1)
+        if (product.starts - started != 1)
             fail($sformatf("%0d calibrations started with CAL held high through reset",
-                           placeholder.starts - started));
+                           product.starts - started));
         #10 cal = 1'b0;
 
         // RSTN in the middle of a calibration, with CAL low
@@ -564,7 +564,7 @@ module tune_ctrl_tb;
         #1 check_reset("RSTN with the clock stopped");
         #500 rst_n = 1'b1;
         #1 check_still(1'b1, "RSTN released with the clock stopped");
-        if (placeholder.code !== 7'd58 || placeholder.clear !== 1'b0)
+        if (product.code !== 7'd58 || product.clear !== 1'b0)
             fail("bank not at the reset code with clear low after RSTN with the clock stopped");
         #500 clock_running = 1'b1;
         repeat (10) @(posedge clk);
@@ -573,12 +573,12 @@ module tune_ctrl_tb;
         if (calibrations != 295 + 18 + 96 + 6)
             fail($sformatf("%0d calibrations ran", calibrations));
         $display("calibrations = %0d", calibrations);
-        $display("decisions_per_bit = %0d %0d %0d %0d %0d (5 to 9)", placeholder.bits_by_decisions[5],
-                 placeholder.bits_by_decisions[6], placeholder.bits_by_decisions[7],
-                 placeholder.bits_by_decisions[8], placeholder.bits_by_decisions[9]);
+        $display("decisions_per_bit = %0d %0d %0d %0d %0d (5 to 9)", product.bits_by_decisions[5],
+                 product.bits_by_decisions[6], product.bits_by_decisions[7],
+                 product.bits_by_decisions[8], product.bits_by_decisions[9]);
         $display("shortest_calibration_cycles = %0d", shortest_cycles);
         $display("longest_calibration_cycles = %0d", longest_cycles);
-        $display("failures = %0d", bench_failures + placeholder.failures + plain.failures
+        $display("failures = %0d", bench_failures + product.failures + plain.failures
                  + lowered.failures);
         $finish(0);
     end

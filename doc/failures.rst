@@ -381,3 +381,43 @@ after its strobe than the first (detector bench, tt), against 89 ps for the firs
 97 fF pairs it grew to 43 ps at tt and 60 ps at fast_hot. Both pairs load the preamp while the
 first sample is taken and only one while the second is, so the preamp's delay differs between the
 two instants. The spread over the corners (27 to 60 ps) is about 0.07 % of the lock, so it was left.
+
+Calibrated cutoff 4.97 to 5.23 MHz at the first integration
+-----------------------------------------------------------
+
+The first calibrations of the rebuilt loop (tune bench at the five corners, correction parameters K =
+72, N0 = 108 and H = 550 chosen before any lock was measured) read 5.091 / 5.107 MHz at tt and 5.234 /
+5.228 MHz at slow_hot, with search results of 42 and 1. Against the cutoff at every code (``make
+lock-terms``) the locks sat 6.9 % (fast_hot) to 11.7 % (slow_hot) above 5 MHz, a spread that no
+correction in proportion can centre. Halving the injector's tail moved no search result at
+slow_hot or fast_hot, so Gm compression was not the cause. A fixed-code transient at slow_hot (code
+10, the .ac lock) read the replica's sampled difference at -5.47 mV with Gear and a 10 ns step
+ceiling, -2.79 mV with a 1 ns ceiling, and -2.76 to -2.79 mV with the trapezoidal rule at 2, 1 and
+0.5 ns: Gear's numerical damping at 10 ns lagged the tone by about 1.9 degrees, 3 codes at slow_hot.
+The calibration's transient now uses the trapezoidal rule with a 2 ns ceiling, and so does the
+plate-step record.
+
+Lock terms killed for memory
+----------------------------
+
+The first ``make lock-terms`` with a 7-bit bank ran 256 .ac sweeps in one ngspice run and kept every
+node of every sweep: 5 to 6 GB a corner, and the kernel ended one of five. Each deck now saves the
+nodes it reads and drops each sweep's plot once its figures are printed. The same runs had parsed
+the circuit again at every code (``reset``) and, with the detector on, failed the direct and
+stepping operating points before a transient one each time (about 15 s a code). The code is now set
+with ``alter`` on the bit sources and the operating point starts as a transient one (about 4 s a code).
+
+Calibrated cutoff -2.1 to +2.4 % with the trapezoidal transient
+----------------------------------------------------------------
+
+With the trapezoidal rule (``make tune-corners``) the searches ended at 43, 41, 2, 96 and 42 (tt,
+slow_cold, slow_hot, fast_cold, fast_hot), one or two codes above the Gear runs, and the placeholder
+correction gave 4.937 to 5.190 MHz: slow_hot missed the 5.15 MHz row. Against the cutoff at every code
+(``make lock-terms``) the truncated locks still sat 4.7 to 6.9 % above the .ac locks of the replica
+(the .ac locks themselves are +2.5 to +3.7 % over 5 MHz), most at the slow corners and least at the
+fast ones. The best correction for N0 = 109 (``make correction``: K = 72, H = 2000) would leave -2.1
+% (fast_hot, wide) to +2.4 % (slow_cold, wide): inside the 5 MHz -+3 % rows, outside the -+1.5 % aim.
+A delay that the slow corners stretch more than the fast ones is what a proportional correction can't
+take out. The detector's samples are timed by an entry inverter, an OAI21 and two inverters of
+L = 0.5 um after each strobe, while the tone reached the injector through two light inverters, so
+the sampling instants lagged the tone by about a nanosecond more at slow corners than at fast ones.

@@ -21,14 +21,16 @@ VOTES = 12
 # the first vote after a step comes three tone periods later
 FIRST_VOTE = 3
 
-# name: code before the step, code after it, run length after it
+# name: code before the step, code after it, run length after it. At slow_hot the lock sits near code
+# 2, so the MSB-down step lands next to it, as the search's second trial does there.
 CASES = {
-    "msb_down": (127, 63, VOTES * TONE_PERIOD),
-    "held_63": (63, 63, VOTES * TONE_PERIOD),
-    "msb_up": (0, 64, VOTES * TONE_PERIOD),
-    "held_64": (64, 64, VOTES * TONE_PERIOD),
+    "msb_down": (66, 2, VOTES * TONE_PERIOD),
+    "held_2": (2, 2, VOTES * TONE_PERIOD),
+    "held_3": (3, 3, VOTES * TONE_PERIOD),
+    "msb_up": (2, 66, VOTES * TONE_PERIOD),
+    "held_66": (66, 66, VOTES * TONE_PERIOD),
 }
-LONG_CASE = ("msb_down_hold", (127, 63, 20e-6))
+LONG_CASE = ("msb_down_hold", (66, 2, 20e-6))
 
 
 def bit_source(bit, before, after, vdd):
@@ -111,19 +113,22 @@ def main(argv):
         ngspice(deck(header, cells, vdd, before, after, length), place)
         found[name] = read(place / "plate_steps.txt")
 
-    # D per code from the two held codes next to each other
-    held = {name: differences(found[name][0], found[name][1], STEP, VOTES) for name in ("held_63", "held_64")}
-    per_code = float(np.mean(held["held_63"] - held["held_64"]))
+    # D per code at the lock, from the two held codes next to each other there
+    held = {name: differences(found[name][0], found[name][1], STEP, VOTES) for name in ("held_2", "held_3", "held_66")}
+    per_code = float(np.mean(held["held_2"] - held["held_3"]))
     if per_code <= 0:
-        raise Failure(f"D falls by {per_code * 1e3:.3g} mV from code 63 to 64: the filter does not slow as the "
+        raise Failure(f"D falls by {per_code * 1e3:.3g} mV from code 2 to 3: the filter does not slow as the "
                       f"capacitance grows, or the replica is inverted")
     print(f"d_per_code_mv = {per_code * 1e3:.4g}")
 
-    for name, reference in (("msb_down", "held_63"), ("msb_up", "held_64")):
+    for name, reference in (("msb_down", "held_2"), ("msb_up", "held_66")):
         time, replica, cmx, cmy = found[name]
-        error = (differences(time, replica, STEP, VOTES) - held[reference]) / per_code
+        error_mv = 1e3 * (differences(time, replica, STEP, VOTES) - held[reference])
+        error = error_mv / (1e3 * per_code)
+        print(f"{name}_first_vote_uv = {1e3 * error_mv[FIRST_VOTE]:.4g}")
         for vote, value in enumerate(error):
-            print(f"{name}: period {vote} after the step, D {value:+.3f} code from the held code")
+            print(f"{name}: period {vote} after the step, D {error_mv[vote] * 1e3:+.1f} uV, {value:+.3f} code at "
+                  f"the lock's slope, from the held code")
         print(f"{name}_first_vote_code = {error[FIRST_VOTE]:.4g}")
         print(f"{name}_worst_vote_code = {np.max(np.abs(error[FIRST_VOTE:])):.4g}")
         print(f"{name}_cmx_kick_mv = {1e3 * kick(time, cmx, STEP, FIRST_VOTE * TONE_PERIOD):.4g}")

@@ -10,10 +10,11 @@ module tune_ctrl #(
     parameter logic [6:0] RESET_CODE = 7'd58,
     parameter int START_PERIODS = 4,
     parameter int SETTLE_PERIODS = 3,
-    // Correction c = s + ((K (s + N0) + H + 512) >> 10). Placeholders until the lock terms are measured.
+    // Correction c = s + ((K (s + N0) + H + 512) >> 10): N0 is the bank's fixed part in LSBs, K and H come
+    // from the five corners' calibrations against the cutoff at every code (doc/sizing.rst, "Correction").
     parameter int K = 72,
-    parameter int N0 = 108,
-    parameter int H = 550,
+    parameter int N0 = 109,
+    parameter int H = 2000,
     parameter int DONE_WAIT = 16
 ) (
     input  logic       clk,

@@ -58,6 +58,8 @@ def test_record_must_be_whole(tmp_path):
 
 
 def test_bit_sources_step_only_the_changed_bits():
-    lines = [plate_steps.bit_source(bit, 127, 63, 1.2) for bit in range(7)]
+    # 66 is 1000010 and 2 is 0000010: only the MSB changes, bit 1 stays high
+    lines = [plate_steps.bit_source(bit, 66, 2, 1.2) for bit in range(7)]
     assert "? 1 : 0" in lines[6]
-    assert all("? 1 : 1" in line for line in lines[:6])
+    assert "? 1 : 1" in lines[1]
+    assert all("? 0 : 0" in lines[bit] for bit in (0, 2, 3, 4, 5))

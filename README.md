@@ -9,10 +9,11 @@ twice the linear range at the same Gm (IC 2.39 and 14.3 in the cell_dc bench at 
 gm_cell), so one cutoff serves an 80 mVppd and a 160 mVppd input.
 
 Untrimmed, the cutoff follows the process and temperature from about 3.7 to 6.5 MHz. A calibrated
-mode pulls it to 5 MHz: on a rising CAL the tuning loop injects a tone at CLK / 4 into the first
-integrator, reads the output's phase at the tone's quarter periods and sets a 6-bit capacitor code on
-both integrators, then raises DONE. Every figure of the specification is met at the reset code,
-which gives the untrimmed filter.
+mode pulls it to 5 MHz: on a rising CAL the tuning loop injects a square tone at CLK / 4 into the
+first integrator, compares a replica of the output follower a quarter and three quarters of a tone
+period after each rising edge, searches a 7-bit capacitor code on both integrators from the MSB down,
+corrects the result in proportion and raises DONE once the filter has settled. Every figure of the
+specification is met at the reset code, which gives the untrimmed filter.
 
 ```
             +------------------- Gm2 <--------------------+
@@ -20,9 +21,9 @@ which gives the untrimmed filter.
  INP/INN --Gm1--> X (C1, CMFB) --Gm3--> Y (C2, CMFB) --+--+--> sf_buf --> OUTP/OUTN
         ^ tone (cal_inject)             ^              |  |
         |                               +----- Gm4 <---+  +--> cal_follower --> detector --> decision
- C1 and C2 are cap_bank: fixed MIM and six switched units on code[5:0]
+ C1 and C2 are cap_bank: fixed MIM and seven switched cap_unit on code[6:0], all closed by clear
  IREF, MODE --> bias: cascoded PMOS bank, mode-steered shares, VCM divider, mode buffers
- CLK, RSTN, CAL --> tune_ctrl (SystemVerilog): code[5:0], tone, strobes, narrow-mode hold --> DONE
+ CLK, RSTN, CAL --> tune_ctrl (SystemVerilog): code[6:0], clear, tone, strobes, narrow-mode hold --> DONE
 ```
 
 Four identical `gm_cell` transconductors (each with its own common-mode feedback amplifier) and two
@@ -40,10 +41,10 @@ its outputs, and the logic `tune_ctrl` (rtl/). doc/sizing.rst explains every siz
 | IREF | in | 10 uA into the pin, flat over temperature |
 | MODE | in | 0 narrow, 1 wide, CMOS levels; held narrow by the logic from CAL to DONE |
 | VCM | out | common-mode reference for the previous stage, no load current: 0.708 VDD from an rppd divider, 24.5 kohm source impedance falling past 2.3 MHz (2 pF of MIM), 0.71 of any supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench at tt, bias schematic) |
-| CLK | in | 20 MHz reference from the SoC, CMOS levels, needed only during a calibration |
-| RSTN | in | asynchronous active-low reset of the logic; the code returns to the untrimmed value 29 |
-| CAL | in | a rising edge starts a calibration; it is sampled by CLK, so it stays high for at least three CLK periods. The input must stay below -40 dBFS from CAL until DONE rises, and OUTP and OUTN must carry 1 pF +- 0.1 pF |
-| DONE | out | low from CAL until the code is set and the calibration blocks are off |
+| CLK | in | 20 MHz reference from the SoC, CMOS levels. It must run from CAL until DONE rises, because a stopped clock freezes the tone with its DC current on X and leaves the calibration blocks on. It may stop after DONE |
+| RSTN | in | asynchronous active-low reset of the logic. Every bank unit is closed while RSTN is low, which returns the off plates to VSS without a clock. After RSTN with CAL low the code is the untrimmed value 58 and DONE is high, also after a reset in the middle of a calibration |
+| CAL | in | a rising edge starts a calibration. It is sampled by CLK, so it stays high for at least three CLK periods, and DONE falls within three periods. A CAL held high through reset calibrates once after the reset with no DONE pulse before it, so CAL tied high calibrates at every power-up (CAL_TIED). The input must stay below -50 dBFS from CAL until DONE rises (INPUT) |
+| DONE | out | low from CAL until the code is set, the calibration blocks are off and the output common mode has settled within 5 mV (cal_done_settled) |
 
 One gm_cell is drawn (layout/gm_cell.py, 124 x 123 um), and every bench of the filter simulates its
 extracted netlist. The bias block, the follower, the capacitor banks and the calibration blocks are
@@ -137,14 +138,38 @@ records (HD3 against amplitude and frequency, two-tone IM3) made with `make mode
 
 ## Logic
 
-rtl/tune_ctrl.sv is the tuning loop's sequencer and search, in synthesisable SystemVerilog. Its
-self-checking testbench (benches/tune_ctrl_tb.sv) runs it around a model of the filter's phase: every
-target code from below 0 to above 63, detector offsets inside and beyond the dead zone, latch noise,
-CAL again during a calibration, RSTN mid-run and CAL with the clock stopped. A reset test
-(benches/tune_ctrl_reset_tb.sv) counts unknown outputs during and after reset. Both run in Icarus
-through `measure/tune_rtl.py` (the tune_rtl bench, rows tune_rtl_failures and
-tune_reset_unknowns, 0 and 0). rtl/tune_cosim.sv wraps it for ngspice's d_cosim. The kit's stock
-OpenROAD flow and the logic's planted fault come with the next step and are listed as open.
+rtl/tune_ctrl.sv is the tuning loop's sequencer and search, in synthesisable SystemVerilog. A rising
+CAL (seen through a two-flop synchroniser) turns the calibration blocks on, closes every bank unit
+for the first tone period and waits four tone periods. The code is then searched from the MSB down:
+each trial code settles for three tone periods, and its bit follows the first five of at most nine
+decisions to agree, taken alternately with the detector's inputs swapped and the sense undone. The
+truncated result s is corrected to c = s + ((K (s + N0) + H + 512) >> 10), clamped to 0..127 with
+`clamped` raised, and DONE rises DONE_WAIT clock periods after the calibration blocks turn off.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| RESET_CODE | 58 | the untrimmed code, which RSTN restores |
+| START_PERIODS, SETTLE_PERIODS | 4, 3 | tone periods before the search and after each trial code |
+| K, N0, H | KNH | the correction, chosen in doc/sizing.rst from the five corners' calibrations |
+| DONE_WAIT | 16 | clock periods from calen's fall to DONE |
+
+Its self-checking testbench (benches/tune_ctrl_tb.sv) runs three copies around a model of the
+filter's phase: every target code from below 0 to above 127, every search result's correction against
+a reference in real arithmetic, the early-ending vote against a majority of nine under noise and
+offset, CAL again during a calibration, CAL held high through reset, RSTN mid-run, and CAL and RSTN
+with the clock stopped. A reset test (benches/tune_ctrl_reset_tb.sv) counts unknown outputs during
+and after reset. Both run in Icarus through `measure/tune_rtl.py` (the tune_rtl bench, rows
+tune_rtl_failures and tune_reset_unknowns, 0 and 0), and the planted fault correction_truncated (the
+correction without its added half) is caught there. rtl/tune_cosim.sv wraps the module for ngspice's
+d_cosim.
+
+`make flow` takes tune_ctrl through the kit's stock OpenROAD flow (flow/config.mk, a 50 ns clock with
+a 5 % derate at the slow and fast Liberty corners, about 1.5 minutes on 2 cores), and the tune_flow
+bench reads the routed DRC and the worst setup and hold slack from its results: 0 violations,
++29.46 ns setup and +0.127 ns hold (fast corner) in the run of doc/sizing.rst. The routed block is
+157 x 157 um with 438 cells and 42 flip-flops.
+
+![tune_ctrl routed](doc/tune_ctrl.png)
 
 ## Commands
 
