@@ -168,6 +168,22 @@ tune-records: deps netlist gds model rtl
 	  > doc/records/tune_tt.txt 2>&1; typical=$$?; wait $$load; loads=$$?; cat doc/records/tune_load.txt doc/records/tune_tt.txt; \
 	test $$typical -eq 0 -a $$loads -eq 0
 
+# tables of the calibrated mode for the datasheet and doc/sizing.rst, from doc/records
+.PHONY: calibrated-tables
+calibrated-tables: deps
+	python3 records/calibrated_tables.py --records doc/records --out doc/tables
+
+# the noise rows at 85 C at the codes that slow_hot and fast_cold calibrate to (doc/records/tune_corners.txt)
+.PHONY: noise-codes
+SLOW_HOT_CODE ?= 12
+FAST_COLD_CODE ?= 112
+noise-codes: deps netlist gds model
+	@mkdir -p doc/records
+	{ echo "# make $@: noise_codes at 85 C, slow_hot at code $(SLOW_HOT_CODE) and fast_cold at code $(FAST_COLD_CODE)"; \
+	  signoff sim records/tune.toml noise_codes --corner slow_hot --at temp=85 --at code=$(SLOW_HOT_CODE) --out build/records/noise_slow_hot; \
+	  signoff sim records/tune.toml noise_codes --corner fast_cold --at temp=85 --at code=$(FAST_COLD_CODE) --out build/records/noise_fast_cold; } \
+	  | tee doc/records/noise_codes.txt
+
 # the detector's difference after MSB code steps against the code held, and over 20 us after a step
 plate-steps: deps netlist gds model
 	@mkdir -p doc/records

@@ -35,9 +35,9 @@ endmodule
 // tune_ctrl with its own phase model, its outputs checked every clock cycle against the sequence
 // that its vote and correction must follow
 module tune_channel #(
-    parameter int K = 72,
-    parameter int N0 = 108,
-    parameter int H = 550,
+    parameter int K = 70,
+    parameter int N0 = 109,
+    parameter int H = 1960,
     parameter int DONE_WAIT = 16
 ) (
     input logic clk,
@@ -312,7 +312,7 @@ module tune_ctrl_tb;
     always #(CLOCK_PERIOD / 2) if (clock_running) clk = !clk;
 
     // The product's correction, none at all, and one that takes codes away and clamps at 0
-    tune_channel #(.K(72), .N0(109), .H(2000), .DONE_WAIT(16)) product (
+    tune_channel #(.K(70), .N0(109), .H(1960), .DONE_WAIT(16)) product (
         .clk(clk), .rst_n(rst_n), .cal(cal)
     );
 

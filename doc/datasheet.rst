@@ -24,7 +24,7 @@ Block diagram
                                           ^              |
                                           +----- Gm4 <---+
    IREF, MODE --> bias: cascoded PMOS bank, mode-steered shares, VCM divider, mode buffers
-   CLK, RSTN, CAL --> tune_ctrl: code to the capacitor banks, tone into X, strobes to the sampler --> DONE
+   CLK, RSTN, CAL --> tune_ctrl: code to the capacitor banks, tone into X, strobes to the detector --> DONE
 
 Four equal gm_cell transconductors, each with its own common-mode feedback, and two pairs of
 grounded capacitor banks form a two-integrator loop. The source follower sf_buf drives the next
@@ -46,10 +46,13 @@ VCM         out        common-mode reference for the previous stage, 0.708 VDD, 
                        impedance 24.5 kohm, falling past 2.3 MHz (2 pF of MIM). It passes 0.71 of any
                        supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench of
                        signoff/biquad.toml at tt, bias schematic).
-CLK         in         20 MHz reference, CMOS levels, needed only during a calibration
-RSTN        in         asynchronous active-low reset of the logic; the code returns to 29, the untrimmed filter
-CAL         in         a rising edge starts a calibration; sampled by CLK, so high for three CLK periods or more
-DONE        out        low from CAL until the code is set and the calibration blocks are off
+CLK         in         20 MHz reference, CMOS levels; it must run from CAL until DONE rises and may stop after
+RSTN        in         asynchronous active-low reset of the logic; the code returns to 58, the untrimmed filter,
+                       and with CAL low DONE is high after it
+CAL         in         a rising edge starts a calibration; sampled by CLK, so high for three CLK periods or
+                       more. Held high through reset, it calibrates once after the reset
+DONE        out        low from CAL until the code is set, the calibration blocks are off and the output
+                       common mode has settled
 ==========  =========  ====================================================================================
 
 Operating conditions
@@ -71,32 +74,22 @@ Calibrated mode
 ---------------
 
 Untrimmed, the cutoff follows process and temperature (3.70 to 6.54 MHz over the corners). After
-power-up, and whenever the die may have moved by 2 K (at each receiver wake-up, for example), the SoC
-raises CAL with CLK running. DONE falls, the filter is held in narrow mode, a 5 MHz tone is injected
-into the first integrator, and a successive-approximation search sets a 6-bit code on both
-integrators' capacitor banks. About 16.4 us later DONE rises, the calibration blocks are off (they
-draw leakage only) and CLK may stop. The code then stays frozen, in both modes, until the next
-calibration or RSTN. From CAL until DONE the input must stay below -40 dBFS of the narrow full scale,
-and OUTP and OUTN must carry 1 pF +- 0.1 pF, because the next stage's load is inside the loop.
+power-up, and at each receiver wake-up, the SoC raises CAL with CLK running (or ties CAL high, which
+calibrates once after every reset). DONE falls, the filter is held in narrow mode, a 5 MHz square tone
+is injected into the first integrator, and a replica of the output follower is compared a quarter and
+three quarters of a tone period after each rising edge. A search sets a 7-bit code on both
+integrators' capacitor banks from the MSB down, the result is corrected in proportion, and 12.98 us
+after CAL DONE rises with the calibration blocks off (they draw leakage only) and the output settled.
+CLK may then stop. The code stays frozen, in both modes, until the next calibration or RSTN. From CAL
+until DONE the input must stay below -50 dBFS of the narrow full scale. The output load is outside the
+loop: 0.5 pF and 2 pF a side gave the same codes as 1 pF at slow_hot and fast_cold.
 
-One calibration from power-up at each corner (tune bench of ``signoff run signoff/biquad.toml``,
+One calibration from power-up at each corner (the tune bench, recorded by ``make tune-corners``,
 tune_ctrl in d_cosim, extracted gm_cell and the schematics of the other blocks):
 
-==========  ======  ==============  ==============
-Corner      Code    Narrow (MHz)    Wide (MHz)
-==========  ======  ==============  ==============
-tt          28      5.002           5.017
-slow_cold   28      5.035           5.055
-slow_hot    9       4.878           4.871
-fast_cold   54      5.039           5.044
-fast_hot    27      4.943           4.914
-==========  ======  ==============  ==============
+.. include:: tables/calibrations.rst
 
-The code tracks no temperature. At a calibrated code the cutoff moves -0.29 %/K near -20 C and
--0.27 to -0.28 %/K near 85 C (``make tune-records``, code 28 at tt, both modes), so a calibration
-holds the cutoff within 5 MHz -+ 3 % for about 2 K of die temperature at the worst corner. A
-4.9 MHz tone at -40 dBFS on the input during a calibration left the code unchanged at tt.
-
+DATASHEET_DRIFT
 
 Modes
 -----

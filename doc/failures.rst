@@ -421,3 +421,28 @@ A delay that the slow corners stretch more than the fast ones is what a proporti
 take out. The detector's samples are timed by an entry inverter, an OAI21 and two inverters of
 L = 0.5 um after each strobe, while the tone reached the injector through two light inverters, so
 the sampling instants lagged the tone by about a nanosecond more at slow corners than at fast ones.
+
+The tone through the strobes' gates moved every lock the wrong way
+-------------------------------------------------------------------
+
+To give the tone the sampling strobes' delay, the tone was passed through the same entry inverter,
+OAI21 and two-inverter lag before the injector (``make tune-corners``). Every search ended one or two
+codes lower (42, 40, 1, 94 and 41), and the spread did not close. A delay in front of the injector
+makes the response lag the strobes more, so the lock moves to a faster filter. The transient's own
+extra lag over the .ac lock is on the tone's side (the injector's current lags the tone pin by 0.9
+degrees at slow_hot and 0.7 at fast_cold in the cal_inject bench, and a fixed-code transient with the
+strobes stopped still lags the .ac response by 1.7 degrees at slow_hot), and it grows at the slow
+corners. The chain was taken out. This was the third recorded attempt at the -+1.5 % aim, so the two
+aim rows stay in signoff/pending with the second attempt's figures. With the cutoff tables read as
+the tune bench reads them (3 dB under the gain at 10 kHz, see below), ``make correction`` chose K =
+70, N0 = 109 and H = 1960, which leave -2.5 to +2.9 %.
+
+Cutoff tables read 0.8 % high at fast_hot
+-----------------------------------------
+
+The first correction chosen from ``make lock-terms`` (K = 72, H = 2000) predicted 4.916 / 4.895 MHz
+at fast_hot, and the tune bench read 4.879 / 4.848 MHz at the same code, under the 4.85 MHz row.
+The lock-terms script took the cutoff 3 dB under the gain at 1 MHz, the tune bench under the gain at
+10 kHz. At fast_hot the open units' switches conduct below threshold (about 17 nS a weight), so the
+open units carry more of their capacitance at low frequency, and the two references part by 0.8 %.
+The script now reads the cutoff as the tune bench does.

@@ -162,7 +162,7 @@ tail share of 20 fingers and an extra share of 24. NMOS switches on ``mode`` and
 the extra share into the cell or into VSS, so the bank's currents never change. The cell's CMFB
 tails are mirrors of its own tail diode, so they need no share of their own. The follower's 10 uA
 comes from 16 fingers. Two more shares serve the calibration: four fingers (2.5 uA) for the tone
-injector and eight (5 uA) for the sampler. Each block opens its share's path with a series switch
+injector and eight (5 uA) for the detector. Each block opens its share's path with a series switch
 outside a calibration, and the share's cascode then carries nothing.
 
 The bank diode is plain, and the cascode gate comes from a W/L 1/6 PMOS diode fed 1.7 uA by MN2
@@ -629,74 +629,83 @@ Cutoff tuning loop
 
 The calibrated mode sets one code on all four banks so that the filter's cutoff lands near 5 MHz. A
 calibration runs in narrow mode (tune_ctrl holds the mode buffers narrow from CAL to DONE), injects a
-square current at CLK / 4 into node X and compares the output a quarter and three quarters of a
-period after the tone's rise. The difference is zero where the output lags the injected current by
-90 degrees, which is near, but not at, the filter's f0. The search truncates, and tune_ctrl then adds
-a fixed code offset.
+square current at CLK / 4 into node X and compares the replica follower's output a quarter and three
+quarters of a period after the tone's rise. The difference is zero where the replica lags the
+injected current by 90 degrees, which is near, but not at, the filter's f0. The search truncates, and
+tune_ctrl then corrects the result in proportion.
 
 Lock terms
 ~~~~~~~~~~
 
-``make lock-terms`` finds the lock from .ac runs of the filter at every code with a probe current into
-node X: first with Y's fundamental alone, then the output's fundamental, then the output's square-wave
-response (odd harmonics to the 13th) at the two sampling instants. The table gives the narrow-mode
-cutoff at each lock over 5 MHz. These runs were made before the sampler's inputs (about 30 fF a side)
-were on the outputs. The last column is the one calibration of the tune bench with no offset, where
-the search's truncation, Gm compression at the tone, the injector's load and the sampler's delay
-come in as well; its code is the truncated lock.
+``make lock-terms`` (doc/records/lock_terms.txt, doc/tables/lock_terms.rst) finds the lock from .ac
+runs of the filter at every code, with the calibration blocks on and a probe current into node X:
+first with Y's fundamental alone, then the replica's fundamental, then the replica's square-wave
+response (odd harmonics to the 13th) at the two sampling instants. The same run reads the untrimmed
+cutoff at every code in both modes (doc/records/CORNER_cutoff_MODE.txt), and with it the code that
+gives 5 MHz.
 
-==========  =============  ============  ===========  ============  ======================
-Corner      Y, fundamental Follower      Harmonics    .ac lock      Calibration, no offset
-            (gout, C1/C2,  pole                       (sum)         (code, cutoff)
-            excess phase)
-==========  =============  ============  ===========  ============  ======================
-tt          +1.7 %         +5.3 %        -3.1 %       +3.9 %        22, +7.8 %
-slow_cold   +2.3 %         +4.9 %        -3.1 %       +4.2 %        22, +8.6 %
-slow_hot    +1.5 %         +6.4 %        -3.2 %       +4.7 %        3, +7.7 %
-fast_cold   +1.9 %         +4.4 %        -3.0 %       +3.3 %        48, +6.6 %
-fast_hot    +1.1 %         +5.8 %        -3.2 %       +3.7 %        21, +6.6 %
-==========  =============  ============  ===========  ============  ======================
+.. include:: tables/lock_terms.rst
 
-The review of the plan computed, at tt in narrow mode, -2.1 % for the output conductance and C1/C2,
-+4.9 % for the follower, -3.0 % for the harmonics and +1.4 % for Gm compression. The follower and
-harmonic terms agree. The first term has the other sign in the simulated filter: the cells' own
-excess phase (the pass switches into the unit gates, the load mirrors) adds lag at 5 MHz, so the
--90 degree point falls below f0 and the lock rises. The calibration adds another 2.9 to 4.5 % on the
-.ac lock, of which the truncation is 0 to 1 code (0.9 to 1.7 %). The two modes lock within 0.5 % of
-each other at every corner, so one offset serves both.
+The .ac locks sit 2.5 to 3.7 % above 5 MHz in narrow mode. The calibration's own locks sit 4.7 to
+6.9 % higher still (next table), most at the slow corners: the injector's current lags the tone pin by
+0.7 to 0.9 degrees (cal_inject bench), a fixed-code transient at slow_hot with the strobes stopped
+lags the .ac response by a further 1.7 degrees, and the search truncates (half a code on average).
+The transient needs the trapezoidal rule with a 2 ns step ceiling to read these terms at all, because
+Gear's damping at a 10 ns ceiling lags the response by about 1.9 degrees (doc/failures.rst).
 
-Offset
-~~~~~~
+Correction
+~~~~~~~~~~
 
-The cutoff at every code was read from .ac runs of the filter at each corner (the narrow column
-below). A code moves the cutoff by 1.7 % at the low end and by 0.9 % at the high end, and the lock's
-error sits between 6.6 and 8.6 % over the corners, so no one offset centres every corner. Six codes
-put the calibrated cutoff closest to 5 MHz in the worst case (predicted -2.4 to +1.2 % over both
-modes; five codes would give -0.9 to +2.5 %).
+A lock error that is a fraction of frequency needs a correction in proportion to the total
+capacitance, which is N0 + c LSBs. N0 is the bank's fixed part, 0.652 C_nom over an LSB of 0.6 %
+(109 LSB, cap_bank bench). ``make correction`` takes each corner's search result
+(doc/records/tune_corners.txt) and its cutoff at every code, and picks the K (1 to 256) and H (steps
+of 8) that give the least worst error over the five corners and both modes: K = 70 (6.8 %) and H =
+1960. The residual is -2.5 to +2.9 % (doc/records/correction.txt, fast_hot wide to slow_cold wide),
+against the -+1.5 % that the plan aimed at, because the lock's error still moves by about 3 % from
+the slow to the fast corners and the modes part by up to 0.6 % at one code. Three attempts at that
+spread are in doc/failures.rst. The margin to the 5 MHz -+3 % rows is 0.07 % at slow_cold.
 
-==========  ===========  ===========  ==============  ==============  ==============
-Corner      Code, no     Code with    Predicted       Calibrated      Calibrated
-            offset       offset 6     narrow (MHz)    narrow (MHz)    wide (MHz)
-==========  ===========  ===========  ==============  ==============  ==============
-tt          22           28           5.000           5.002           5.017
-slow_cold   22           28           5.031           5.035           5.055
-slow_hot    3            9            4.878           4.878           4.871
-fast_cold   48           54           5.036           5.039           5.044
-fast_hot    21           27           4.945           4.943           4.914
-==========  ===========  ===========  ==============  ==============  ==============
+.. include:: tables/calibrations.rst
 
-The predicted column is the .ac cutoff at the offset code, read before the sampler's inputs were on
-the outputs. The calibrated columns are the tune bench of ``signoff run signoff/biquad.toml`` with
-the offset in place: every calibration set exactly the predicted code, and the residual is -2.4 to
-+0.8 % in narrow mode and -2.6 to +1.1 % in wide mode. One calibration takes 16.4 us from CAL to
-DONE. A 4.9 MHz tone at -40 dBFS on the input left the code at 28 at tt (``make tune-records``).
+Every calibration takes 12.98 us from CAL to DONE (4 start periods, 7 bits of 3 settling periods and
+5 agreeing decisions, and DONE_WAIT), and the output common mode at DONE is within 0.2 mV of its level
+1.5 us later, so DONE_WAIT = 16 clock periods leaves a wide margin against the 5 mV row.
 
-The noise rows were run once at the calibrated codes of slow_hot (9) and fast_cold (54), at 85 C
-(``signoff sim records/tune.toml noise_codes --corner C --at temp=85 --at code=N``, extracted gm_cell,
-schematics of the other blocks): dynamic range 47.8 / 52.2 dB at slow_hot and 47.5 / 51.8 dB at
-fast_cold (narrow / wide), against 46.9 / 51.4 dB and 48.4 / 52.6 dB at the reset code. The
-integrated noise moves with the cutoff that the code sets (115 / 138 uV at slow_hot, 119 / 145 uV at
-fast_cold), and both stay above the specification's 44 and 50 dB.
+Plates after a code step
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make plate-steps`` (doc/records/plate_steps.txt) runs the filter, the replica and the detector at
+slow_hot with the strobes at 5 MHz, steps the code's MSB down (66 to 2, next to the lock) and up (2 to
+66) at 3 us, and compares the replica's sampled difference D at each following period with the same
+code held from power-up. It also holds the stepped-down code for 20 us.
+
+D falls by 0.82 mV a code at the lock. From the first vote on (three periods after the step), D
+after the MSB-down step is within 1.8 uV (0.002 code) of the held code and within 0.04 code at every
+later vote, and after the MSB-up step within 5.7 uV (0.007 code) and 0.03 code. Over the 20 us hold
+it moves by at most 0.033 code. The step kicks X's common mode by 2.7 mV (down) and 9.7 mV (up) and
+Y's by 2.6 and 2.5 mV, and at the first vote X is back within 0.1 and 3.8 mV and Y within 0.15 and
+0.8 mV. The first cut's keeper, in the same kind of run at slow_hot (code 63 stepped to 3), moved D
+from +2.22 mV at the first vote to -0.43 mV at the last and -0.76 mV 6 us later, against -1.00 mV
+held.
+
+Conditions of the calibrated mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make tune-records`` (doc/records/tune_load.txt, doc/records/tune_tt.txt, doc/tables/loads.rst)
+backs the port table's conditions. With 0.5 pF and with 2 pF on each output in place of 1 pF, the
+calibrations at slow_hot and fast_cold set the same codes as with 1 pF (12 and 112), so the next
+stage's load is out of the loop. A 5 MHz tone at -50 dBFS of the narrow full scale on the input, in
+step with the calibration's tone, left the code at tt unchanged (56). At that code the cutoff moves
+-0.29 %/K between -20 and 0 C in both modes, and -0.27 (narrow) and -0.28 %/K (wide) between 60 and
+85 C.
+
+.. include:: tables/loads.rst
+
+The noise rows were run at the calibrated codes of slow_hot (12) and fast_cold (112) at 85 C (``make
+noise-codes``, doc/records/noise_codes.txt): dynamic range 47.9 / 52.3 dB at slow_hot and 47.5 / 51.8 dB
+at fast_cold (narrow / wide), inside the specification's 44 and 50 dB. The integrated noise follows
+the cutoff that the code sets (114 / 137 uV at slow_hot, 120 / 146 uV at fast_cold).
 
 Drawn cell (gm_cell)
 --------------------

@@ -155,7 +155,8 @@ def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6, rel
         "resume",
         "let finish = time[length(time)-1]",
         "print paused finish",
-        f"meas tran done_fall when v(DONE)={vdd / 2:g} fall=1 from={max(cal, RESET)}",
+        *([f"meas tran done_fall when v(DONE)={vdd / 2:g} fall=1 from={cal}"] if cal > 0 else
+          [f"meas tran done_low find v(DONE) at={RESET + 2 * CLOCK_PERIOD:g}"]),
         f"meas tran done_rise when v(DONE)={vdd / 2:g} rise=1 from={max(cal, RESET)}",
         f"meas tran calen_rise when v(calen)={vdd / 2:g} rise=1 from={RESET}",
         f"meas tran calen_fall when v(calen)={vdd / 2:g} fall=1 from={RESET}",
@@ -168,7 +169,7 @@ def transient_deck(header, cells, vdd, wide, tone_peak=0.0, tone_freq=4.9e6, rel
         "meas tran outcm_end find outcm at=$&at_end",
         *[f"print search_{pin}" for pin in CODE_PINS],
         *[f"print after_{pin}" for pin in LOGIC_PINS],
-        "print done_fall done_rise calen_rise calen_fall outcm_done outcm_end",
+        f"print {'done_fall' if cal > 0 else 'done_low'} done_rise calen_rise calen_fall outcm_done outcm_end",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata tune.txt v(DONE) v(calen) v(sample) v(swap) v(DEC) v(OUTP)-v(OUTN)",
@@ -235,7 +236,13 @@ def calibration(values, vdd, parameters, start=CAL):
     if values["after_clear"] > 0.1 * vdd:
         raise Failure("clear is still high at the end of the run")
 
-    falling, rising = values["done_fall"] - start, values["done_rise"] - start
+    if "done_low" in values:
+        # CAL tied high: DONE is held low from the reset on, with no pulse before the calibration
+        if values["done_low"] > 0.1 * vdd:
+            raise Failure("DONE stood high after the reset with CAL tied high")
+        falling, rising = 0.0, values["done_rise"] - start
+    else:
+        falling, rising = values["done_fall"] - start, values["done_rise"] - start
     if not 0 <= falling < 10 * CLOCK_PERIOD:
         raise Failure(f"DONE fell {falling * 1e9:.0f} ns after CAL")
     if not falling < rising:
@@ -322,7 +329,8 @@ def main(argv):
     if COSIM_WARNING.search(log):
         raise Failure(f"d_cosim did not run as declared ({COSIM_WARNING.search(log)[0]}); see {place / 'run.log'}")
     names = ([f"search_{pin}" for pin in CODE_PINS] + [f"after_{pin}" for pin in LOGIC_PINS]
-             + ["done_fall", "done_rise", "calen_rise", "calen_fall", "outcm_done", "outcm_end"])
+             + ["done_low" if arguments.cal_tied else "done_fall"]
+             + ["done_rise", "calen_rise", "calen_fall", "outcm_done", "outcm_end"])
     values = printed(text, [name.lower() for name in names], place / "run.log")
     search, code, elapsed = calibration(values, vdd, parameters, start)
     follow = followed_swaps(read_record(place / "tune.txt"), vdd)

@@ -85,8 +85,10 @@ def cutoff_deck(header, cells, vdd, codes):
     for code in codes:
         lines += code_lines(code, vdd)
         for mode, wide in (("narrow", 0), ("wide", 1)):
-            lines += [f"alter VMODE dc = {wide * vdd}", "ac dec 200 1meg 20meg",
-                      "let gain_db = db(v(OUTP)-v(OUTN))", "meas ac dc_db find gain_db at=1meg",
+            # the tune bench's cutoff: 3 dB under the gain at 10 kHz, where the open units' switches
+            # still count at fast_hot
+            lines += [f"alter VMODE dc = {wide * vdd}", "ac dec 100 10k 100meg",
+                      "let gain_db = db(v(OUTP)-v(OUTN))", "meas ac dc_db find gain_db at=10k",
                       "let edge = dc_db - 3", f"meas ac cutoff_{mode}_{code} when gain_db=edge fall=1",
                       f"print cutoff_{mode}_{code}", "destroy all"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"

@@ -12,9 +12,9 @@ module tune_ctrl #(
     parameter int SETTLE_PERIODS = 3,
     // Correction c = s + ((K (s + N0) + H + 512) >> 10): N0 is the bank's fixed part in LSBs, K and H come
     // from the five corners' calibrations against the cutoff at every code (doc/sizing.rst, "Correction").
-    parameter int K = 72,
+    parameter int K = 70,
     parameter int N0 = 109,
-    parameter int H = 2000,
+    parameter int H = 1960,
     parameter int DONE_WAIT = 16
 ) (
     input  logic       clk,

@@ -218,3 +218,15 @@ def test_logic_runs_from_a_folder_with_capitals(tmp_path):
     values = printed(text, [f"level_{pin}".lower() for pin in tune.CODE_PINS + ["DONE"]], place)
     assert tune.code_from_levels([values[f"level_{pin}"] for pin in tune.CODE_PINS], VDD) == tune.RESET_CODE
     assert values["level_done"] > 0.9 * VDD
+
+
+def test_cal_tied_high_reads_done_low_from_the_reset():
+    values = run_values()
+    del values["done_fall"]
+    values["done_low"] = 0.0
+    search, code, elapsed = tune.calibration(values, VDD, PARAMETERS, start=tune.RESET)
+    assert (search, code) == (40, 51)
+    assert elapsed == pytest.approx(tune.CAL + 13.4e-6 - tune.RESET)
+    values["done_low"] = VDD
+    with pytest.raises(Failure, match="tied high"):
+        tune.calibration(values, VDD, PARAMETERS, start=tune.RESET)

@@ -37,13 +37,13 @@ its outputs, and the logic `tune_ctrl` (rtl/). doc/sizing.rst explains every siz
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V, -20 to 85 C |
 | INP, INN | in | from the previous stage, common mode VCM +- 20 mV |
-| OUTP, OUTN | out | to 1 pF per side |
+| OUTP, OUTN | out | to 1 pF per side. The calibration does not see this load: with 0.5 pF and 2 pF it set the same codes at slow_hot and fast_cold (doc/records/tune_load.txt) |
 | IREF | in | 10 uA into the pin, flat over temperature |
 | MODE | in | 0 narrow, 1 wide, CMOS levels; held narrow by the logic from CAL to DONE |
 | VCM | out | common-mode reference for the previous stage, no load current: 0.708 VDD from an rppd divider, 24.5 kohm source impedance falling past 2.3 MHz (2 pF of MIM), 0.71 of any supply ripple at 1 kHz and 0.65 at 1 MHz (vcm bench at tt, bias schematic) |
 | CLK | in | 20 MHz reference from the SoC, CMOS levels. It must run from CAL until DONE rises, because a stopped clock freezes the tone with its DC current on X and leaves the calibration blocks on. It may stop after DONE |
 | RSTN | in | asynchronous active-low reset of the logic. Every bank unit is closed while RSTN is low, which returns the off plates to VSS without a clock. After RSTN with CAL low the code is the untrimmed value 58 and DONE is high, also after a reset in the middle of a calibration |
-| CAL | in | a rising edge starts a calibration. It is sampled by CLK, so it stays high for at least three CLK periods, and DONE falls within three periods. A CAL held high through reset calibrates once after the reset with no DONE pulse before it, so CAL tied high calibrates at every power-up (CAL_TIED). The input must stay below -50 dBFS from CAL until DONE rises (INPUT) |
+| CAL | in | a rising edge starts a calibration. It is sampled by CLK, so it stays high for at least three CLK periods, and DONE falls within three periods. A CAL held high through reset calibrates once after the reset with no DONE pulse before it, so CAL tied high calibrates at every power-up (tune_tied in doc/records/tune_tt.txt). The input must stay below -50 dBFS from CAL until DONE rises: a 5 MHz tone at -50 dBFS left the code unchanged at tt (tune_input in doc/records/tune_tt.txt) |
 | DONE | out | low from CAL until the code is set, the calibration blocks are off and the output common mode has settled within 5 mV (cal_done_settled) |
 
 One gm_cell is drawn (layout/gm_cell.py, 124 x 123 um), and every bench of the filter simulates its
@@ -84,30 +84,26 @@ Rows sampled over mismatch (30 fixed-seed samples each, extracted gm_cell):
 | Cutoff sigma over mean (%) | slow_hot, fast_cold | 0.22, 0.31 | 0.19, 0.23 | at most 0.7 |
 | Output offset, mean +- 3 sigma, largest magnitude (mV) | tt, slow_cold, fast_hot | 9.9 | 13.0 | at most 30 |
 
-Calibrated mode (the tune bench: one calibration from power-up with tune_ctrl in d_cosim and the MODE
-pin high, then an .ac at the code it set; schematics of the calibration blocks, extracted gm_cell).
-These rows are the project's own: 5 MHz -+ 3 % in both modes, and the calibration at most 25 us.
+Calibrated mode (the tune bench of CI, recorded by `make tune-corners` in doc/records/tune_corners.txt:
+one calibration from power-up with tune_ctrl in d_cosim and the MODE pin high, then an .ac at the
+code it set; extracted gm_cell, schematics of the other blocks). These rows are the project's own:
+5 MHz -+3 % in both modes, the calibration at most 25 us and the output common mode at DONE within
+5 mV of its settled level. doc/tables/calibrations.rst, generated from that record, holds the same
+figures with the search results.
 
-| Corner | Code | Narrow (MHz) | Wide (MHz) | Calibration time (us) |
-|---|---|---|---|---|
-| tt | 28 | 5.002 | 5.017 | 16.4 |
-| slow_cold | 28 | 5.035 | 5.055 | 16.4 |
-| slow_hot | 9 | 4.878 | 4.871 | 16.4 |
-| fast_cold | 54 | 5.039 | 5.044 | 16.4 |
-| fast_hot | 27 | 4.943 | 4.914 | 16.4 |
+CALIBRATED_TABLE
 
-The least margin is at slow_hot (-2.4 % narrow, -2.6 % wide). A code step is 1.7 % of the cutoff at
-the low end of the bank and 0.9 % at the high end, while the lock's own error moves from 6.6 to 8.6 %
-over the corners, so the fixed code offset of six cannot centre every corner (doc/sizing.rst). The
-detector's residual offset is 0.06 mV at three sigma of 30 samples at tt (limit 0.4 mV), and with
-CAL low the injector, the replica follower and the detector draw at most 22 nA, 120 nA and 143 nA
-(fast_hot, leakage).
+The worst residual is RESIDUAL. The aim of 5 MHz -+1.5 % (rows cal_cutoff_narrow_aim and
+cal_cutoff_wide_aim) is missed, and both rows stand in `signoff/pending`: the lock's error still moves
+by about 3 % from the slow corners to the fast ones, which no correction in proportion takes out, and
+three attempts at it are recorded in doc/failures.rst. The detector's residual offset is 0.06 mV at
+three sigma of 30 samples at tt (limit 0.4 mV), and with CAL low the injector, the replica follower
+and the detector draw at most 22 nA, 120 nA and 143 nA (fast_hot, leakage). Held at code 0 and at
+code 127, the detector reads too fast and too slow in every vote at the five corners (detector_ends).
 
-The code tracks no temperature. At the code of a calibration at tt (28) the cutoff moves -0.29 %/K
-near -20 C and -0.27 to -0.28 %/K near 85 C (`make tune-records`, both modes), so after a
-calibration at the worst corner's -2.4 % about 2 K of die temperature reach the row's edge:
-calibrate at every receiver wake-up, or whenever the die may have moved by 2 K. A 4.9 MHz tone at
--40 dBFS on the input during a calibration left the code at 28 at tt (same record).
+LOAD_AND_RECORDS
+
+The code tracks no temperature. DRIFT
 
 A 300-sample run of the cutoff (`make cutoff-samples`, extracted gm_cell) and of the offset (`make
 offset-samples`) were made on the filter before this revision, whose CMFB tails had their own bias
@@ -119,10 +115,12 @@ One cell (cell_dc bench, tt, extracted): Gm 201 uS in narrow and 202 uS in wide 
 14.3, linear range 57 and 128 mV (2.25 times). The drawn cell alone (`signoff run
 signoff/gm_cell.toml`) passes DRC, LVS and its CMFB row, 78.7 degrees least at fast_cold with each
 output carrying half of node Y, and ends in SIGNOFF PASS. The filter's `signoff run` ends in SIGNOFF
-OPEN: every row of the specification is met at every corner, with the calibrated rows and the
-logic's bench and reset test, and only the logic's OpenROAD flow rows stand open in
-`signoff/pending`. The planted faults are caught: the unit switches on the wrong mode polarity by
-cutoff_wide, the tail sink typed with its diode's size by cutoff_narrow, and the band tie bars drawn
+OPEN: every row of the specification is met at every corner, with the calibrated mode's rows (but the
+-+1.5 % aim), the detector's end rows and the logic's bench, reset test and flow, and
+`signoff/pending` holds the two aim rows and the trim search that comes with the mismatch closure.
+The planted faults are caught: the unit switches on the wrong mode polarity by cutoff_wide, the tail
+sink typed with its diode's size by cutoff_narrow, the correction without its added half by
+tune_rtl_failures, the detector's decision held low by detector_ends_low, and the band tie bars drawn
 without diffusion by the project's LU.b measure.
 
 Only SIGNOFF PASS is signed off. What is still open stands in `signoff/pending`, which CI prints.
@@ -150,7 +148,7 @@ truncated result s is corrected to c = s + ((K (s + N0) + H + 512) >> 10), clamp
 |---|---|---|
 | RESET_CODE | 58 | the untrimmed code, which RSTN restores |
 | START_PERIODS, SETTLE_PERIODS | 4, 3 | tone periods before the search and after each trial code |
-| K, N0, H | KNH | the correction, chosen in doc/sizing.rst from the five corners' calibrations |
+| K, N0, H | 70, 109, 1960 | the correction, chosen in doc/sizing.rst from the five corners' calibrations |
 | DONE_WAIT | 16 | clock periods from calen's fall to DONE |
 
 Its self-checking testbench (benches/tune_ctrl_tb.sv) runs three copies around a model of the
@@ -175,11 +173,12 @@ bench reads the routed DRC and the worst setup and hold slack from its results: 
 
 ```
 make sim      # the filter at tt: cutoff, HD3 and passband gain in both modes
-make check    # everything CI runs: netlists, GDS, rule script, pytest, both signoff runs
+make check    # everything CI runs: netlists, GDS, rule script, the logic's flow, pytest, both signoff runs
 ```
 
-Both install the Python packages of requirements.txt with pip first. `.ci/run` runs `make check`,
-prints the open items and its own run time. Runs outside CI, each recorded in doc/:
+Both install the Python packages of requirements.txt with pip first. `make sim` names each bench as
+it starts it, with its usual run time. `.ci/run` runs `make check`, prints the open items and its own
+wall and CPU time. Runs outside CI, each recorded in doc/:
 
 | Target | Record |
 |---|---|
@@ -191,8 +190,15 @@ prints the open items and its own run time. Runs outside CI, each recorded in do
 | `make model-records` | the model's HD3 and IM3 sweeps with transistor points, doc/model.rst |
 | `make offset-samples` | the 300-sample offset record of the datasheet |
 | `make datasheet` | doc/plots and doc/tables from the last `signoff run` and the records above |
-| `make lock-terms` | the tuning loop's lock split into its terms at the five corners, doc/sizing.rst |
-| `make tune-records` | one calibration at tt with a -40 dBFS tone at 4.9 MHz on the input, and the drift of the calibrated cutoff from -20 to 85 C |
+| `make lock-terms` | the tuning loop's lock split into its terms, and the cutoff at every code, at the five corners: doc/records/lock_terms.txt and CORNER_cutoff_MODE.txt |
+| `make tune-corners` | one calibration a corner, as CI runs it: doc/records/tune_corners.txt |
+| `make correction` | the correction's K and H from the two records above: doc/records/correction.txt |
+| `make tune-records` | calibrations with 0.5 and 2 pF on the outputs (slow_hot, fast_cold), with CAL tied high, with a -50 dBFS 5 MHz input tone, and the drift at a calibrated code (tt): doc/records/tune_load.txt and tune_tt.txt |
+| `make noise-codes` | the noise rows at the calibrated codes of slow_hot and fast_cold: doc/records/noise_codes.txt |
+| `make plate-steps` | the detector's difference after MSB code steps and over a 20 us hold: doc/records/plate_steps.txt |
+| `make detector-noise` | the decision noise per vote, doc/sizing.rst |
+| `make calibrated-tables` | doc/tables/calibrations.rst, lock_terms.rst and loads.rst from doc/records |
+| `make flow-plot` | doc/tune_ctrl.png from the routed logic |
 
 CI time, clean-clone runs of `.ci/run` on 8 cores: 1680 s and 1875 s (2026-12-25, with the tune bench at the five corners; other calibration runs shared the machine during both). The tune bench is the critical path at about 20 minutes a corner, against the 15 minutes that the calibrated mode's first cut aimed at for the whole of CI.
 
@@ -215,8 +221,9 @@ CI time, clean-clone runs of `.ci/run` on 8 cores: 1680 s and 1875 s (2026-12-25
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics gm_cell, bias, sf_buf, cap_bank, cal_inject, cal_follower and the detector's leaves (det_*), drawn in xschem |
+| xschem/ | leaf schematics gm_cell, bias, sf_buf, cap_unit, cap_bank, cal_inject, cal_follower and the detector's leaves (det_*), drawn in xschem |
 | rtl/ | tune_ctrl and its d_cosim wrapper |
+| flow/ | the stock OpenROAD flow's configuration and constraints for tune_ctrl |
 | netlist/ | `biquad.spice` and `detector.spice`, the hand-written levels above the leaves (`biquad_core`, `biquad_cal`, `biquad`, `detector`, wire loads) |
 | model/ | the Verilog-A modules and the model filter's netlist |
 | layout/ | `gm_cell.py`, which draws the cell; `rules.py`, the project's LU.b and wide-metal spacing measure; `plot.py` |
@@ -225,4 +232,4 @@ CI time, clean-clone runs of `.ci/run` on 8 cores: 1680 s and 1875 s (2026-12-25
 | tests/ | pytest tests of the scripts, their cases, and the planted fault patches |
 | signoff/ | the two configurations (the filter, the drawn cell), their locked limits (equal copies) and the open items |
 | records/ | configurations and scripts for the runs outside CI |
-| doc/ | the datasheet with its plots and generated tables, sizing, model, design review, crossings and design failure notes, the layout plot |
+| doc/ | the datasheet with its plots and generated tables, sizing, model, design review, crossings and design failure notes, the layout plots; doc/records holds the records of the runs outside CI, each with the command that wrote it |
