@@ -54,7 +54,7 @@ simulated from their schematics. Each figure below says which.
 
 ## Results
 
-The figures come from `signoff run signoff/biquad.toml` with the kit's models: the extracted gm_cell
+The figures come from `signoff run signoff/biquad.toml` in the clean-clone CI run at a36b03a, with the kit's models: the extracted gm_cell
 (Magic, capacitance only), the schematics of the other blocks with junction areas, and the
 estimated wire loads of netlist/biquad.spice between the blocks. Every row of the specification is
 measured on `biquad`, the untrimmed filter at the reset code. The tt columns are at 1.2 V and 27 C
@@ -64,7 +64,7 @@ nominal device parameters.
 
 | Row | Narrow, tt | Wide, tt | Worst over corners | Limit |
 |---|---|---|---|---|
-| Cutoff, untrimmed (MHz) | 4.94 | 4.96 | 3.70 (slow_hot), 6.54 (fast_cold) | 3.5 to 7.0 |
+| Cutoff, untrimmed (MHz) | 4.94 | 4.96 | 3.70 (slow_hot), 6.53 (fast_cold) | 3.5 to 7.0 |
 | HD3 at 1 MHz, full scale (dBc) | -48.4 | -50.4 | -45.7 narrow, -47.8 wide (slow_cold) | at most -40 |
 | Dynamic range, 1 kHz to 5 MHz at 85 C (dB) | 47.7 | 52.1 | 46.9 narrow, 51.4 wide (slow_cold) | at least 44 and 50 |
 | CMFB phase margin, nodes X and Y (deg) | 84.4, 82.7 | 85.1, 83.4 | 80.7 (fast_cold) | at least 55 |
@@ -73,27 +73,34 @@ nominal device parameters.
 | Selectivity, 1 MHz over 25 MHz (dB) | 29.1 | 29.6 | tt only | at least 20 |
 | Supply power (mW) | | 0.65 | tt only | at most 0.9 |
 | Saturation margin, full-scale DC, wide (mV) | | 76.4 | 56.3 (slow_cold), 37.3 (fast_hot) | at least 0 |
-| Model HD3 less transistor HD3, 1 MHz, full scale (dB) | | +0.49 (model -49.96, transistors -50.44) | tt only | within 2 |
-| Output common-mode excursion at a mode change (mV) | 14.8 (to narrow) | 11.3 (to wide) | 17.6 (fast_cold) | at most 50 |
+| Model HD3 less transistor HD3, 1 MHz, full scale (dB) | | +0.48 (model -49.96, transistors -50.43) | tt only | within 2 |
+| Output common-mode excursion at a mode change (mV) | 14.8 (to narrow) | 11.3 (to wide) | 17.5 (fast_cold) | at most 50 |
 
 Rows sampled over mismatch (30 fixed-seed samples each, extracted gm_cell):
 
 | Row | Corners | Narrow | Wide | Limit |
 |---|---|---|---|---|
-| Cutoff, mean - 3 sigma and mean + 3 sigma (MHz) | slow_hot, fast_cold | 3.683, 6.575 | 3.681, 6.578 | 3.5 to 7.0 |
-| Cutoff sigma over mean (%) | slow_hot, fast_cold | 0.22, 0.31 | 0.19, 0.23 | at most 0.7 |
-| Output offset, mean +- 3 sigma, largest magnitude (mV) | tt, slow_cold, fast_hot | 9.9 | 13.0 | at most 30 |
+| Cutoff, mean - 3 sigma and mean + 3 sigma (MHz) | slow_hot, fast_cold | 3.680, 6.576 | 3.678, 6.580 | 3.5 to 7.0 |
+| Cutoff sigma over mean (%) | slow_hot, fast_cold | 0.23, 0.31 | 0.19, 0.24 | at most 0.7 |
+| Output offset, mean +- 3 sigma, largest magnitude (mV) | tt, slow_cold, fast_hot | 9.5 | 11.1 | at most 30 |
 
-Calibrated mode (the tune bench of CI, recorded by `make tune-corners` in doc/records/tune_corners.txt:
+Calibrated mode (the tune bench of the clean-clone CI run, recorded in doc/records/tune_corners.txt;
+`make tune-corners` runs the same bench:
 one calibration from power-up with tune_ctrl in d_cosim and the MODE pin high, then an .ac at the
 code it set; extracted gm_cell, schematics of the other blocks). These rows are the project's own:
 5 MHz -+3 % in both modes, the calibration at most 25 us and the output common mode at DONE within
 5 mV of its settled level. doc/tables/calibrations.rst, generated from that record, holds the same
 figures with the search results.
 
-CALIBRATED_TABLE
+| Corner | Search | Code | Narrow (MHz) | Wide (MHz) | Calibration (us) | Output CM at DONE (mV) |
+|---|---|---|---|---|---|---|
+| tt | 43 | 55 | 5.030 (+0.6 %) | 5.045 (+0.9 %) | 12.97 | 0.13 |
+| slow_cold | 41 | 53 | 5.126 (+2.5 %) | 5.146 (+2.9 %) | 12.97 | 0.10 |
+| slow_hot | 2 | 12 | 5.105 (+2.1 %) | 5.098 (+2.0 %) | 12.97 | 0.18 |
+| fast_cold | 96 | 112 | 4.951 (-1.0 %) | 4.956 (-0.9 %) | 12.97 | 0.10 |
+| fast_hot | 42 | 54 | 4.908 (-1.8 %) | 4.877 (-2.5 %) | 12.97 | 0.18 |
 
-The worst residual is RESIDUAL. The aim of 5 MHz -+1.5 % (rows cal_cutoff_narrow_aim and
+The residual runs from -2.5 % (fast_hot, wide) to +2.9 % (slow_cold, wide), 0.07 % inside the row. The aim of 5 MHz -+1.5 % (rows cal_cutoff_narrow_aim and
 cal_cutoff_wide_aim) is missed, and both rows stand in `signoff/pending`: the lock's error still moves
 by about 3 % from the slow corners to the fast ones, which no correction in proportion takes out, and
 three attempts at it are recorded in doc/failures.rst. The detector's residual offset is 0.06 mV at
@@ -101,9 +108,20 @@ three sigma of 30 samples at tt (limit 0.4 mV), and with CAL low the injector, t
 and the detector draw at most 22 nA, 120 nA and 143 nA (fast_hot, leakage). Held at code 0 and at
 code 127, the detector reads too fast and too slow in every vote at the five corners (detector_ends).
 
-LOAD_AND_RECORDS
+The conditions of the port table rest on records of `make tune-records` (doc/records), made with
+the previous correction (K = 72, H = 2000), which does not change a search's result: with 0.5 pF and
+2 pF on each output in place of 1 pF the calibrations at slow_hot and fast_cold set the same codes
+(tune_load.txt), a 5 MHz tone at -50 dBFS on the input left the search at tt unchanged, and a CAL
+tied high from power-up calibrated once, to the same code, 12.95 us after the reset's release
+(tune_tt.txt). Within a calibration every off plate sits at VSS: after an MSB step the detector's
+difference is within 0.007 code of the same code held from power-up at the first vote, and it moves
+by at most 0.033 code over 20 us (`make plate-steps` at slow_hot, plate_steps.txt).
 
-The code tracks no temperature. DRIFT
+The code tracks no temperature. At the code of a calibration at tt (56 with the previous correction)
+the cutoff moves -0.29 %/K near -20 C and -0.27 (narrow) to -0.28 (wide) %/K near 85 C (tune_drift
+in doc/records/tune_tt.txt), so after a calibration at slow_cold, 0.07 % inside the row, a few tenths
+of a kelvin reach its edge, and at tt about 7 K. Calibrate at every receiver wake-up, and again
+whenever the die may have moved by a kelvin.
 
 A 300-sample run of the cutoff (`make cutoff-samples`, extracted gm_cell) and of the offset (`make
 offset-samples`) were made on the filter before this revision, whose CMFB tails had their own bias
@@ -200,7 +218,7 @@ wall and CPU time. Runs outside CI, each recorded in doc/:
 | `make calibrated-tables` | doc/tables/calibrations.rst, lock_terms.rst and loads.rst from doc/records |
 | `make flow-plot` | doc/tune_ctrl.png from the routed logic |
 
-CI time, clean-clone runs of `.ci/run` on 8 cores: 1680 s and 1875 s (2026-12-25, with the tune bench at the five corners; other calibration runs shared the machine during both). The tune bench is the critical path at about 20 minutes a corner, against the 15 minutes that the calibrated mode's first cut aimed at for the whole of CI.
+CI time, clean-clone run of `.ci/run` at a36b03a on 8 cores with an empty HOME and nothing else on the machine: 1326 s wall and 7563 s of CPU (126 CPU-minutes, user and system, children included), 2026-12-26. The five calibration transients (trapezoidal rule, 2 ns step ceiling, about 9 minutes a corner on one thread), the detector's end bench and its fault at five corners, and the sampled rows set it. On 2 cores the CPU time bounds the wall time near 65 minutes, inside CI's 120.
 
 ## Tools
 
