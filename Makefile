@@ -74,11 +74,11 @@ rules: gds
 # the filter at tt: cutoff, HD3 and passband gain in both modes
 .PHONY: sim test check ekv
 sim: deps netlist gds model rtl
-	@echo "== ac at tt: cutoff in both modes, nominal and 30 mismatch samples (about TIME_AC)"
+	@echo "== ac at tt: cutoff in both modes, nominal and 30 mismatch samples (about 40 s)"
 	signoff sim signoff/biquad.toml ac --corner tt
-	@echo "== hd3 at tt: a full-scale 1 MHz tone in both modes (about TIME_HD3)"
+	@echo "== hd3 at tt: a full-scale 1 MHz tone in both modes (about a minute)"
 	signoff sim signoff/biquad.toml hd3 --corner tt
-	@echo "== function at tt: two tones from power-up across two mode changes (about TIME_FUNCTION)"
+	@echo "== function at tt: two tones from power-up across two mode changes (about 3 minutes)"
 	signoff sim signoff/biquad.toml function --corner tt
 
 test: deps netlist

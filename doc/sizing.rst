@@ -646,8 +646,9 @@ gives 5 MHz.
 
 .. include:: tables/lock_terms.rst
 
-The .ac locks sit 2.5 to 3.7 % above 5 MHz in narrow mode. The calibration's own locks sit 4.7 to
-6.9 % higher still (next table), most at the slow corners: the injector's current lags the tone pin by
+The .ac locks sit 2.0 (fast_hot) to 3.8 % (slow_hot) above 5 MHz in narrow mode. The calibration's
+own locks, taken half a code above each search result, sit 3.3 (fast_hot) to 6.9 % (slow_cold) higher
+still (5.3 to 10.7 % over 5 MHz), most at the slow corners: the injector's current lags the tone pin by
 0.7 to 0.9 degrees (cal_inject bench), a fixed-code transient at slow_hot with the strobes stopped
 lags the .ac response by a further 1.7 degrees, and the search truncates (half a code on average).
 The transient needs the trapezoidal rule with a 2 ns step ceiling to read these terms at all, because
