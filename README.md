@@ -233,6 +233,7 @@ CI time, clean-clone run of `.ci/run` at a36b03a on 8 cores with an empty HOME a
 | IHP SG13G2 kit | at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python 3 with numpy, scipy, matplotlib, pytest, klayout | measurement and layout scripts and their tests |
 | Icarus Verilog 13 | the logic's testbenches, and the logic inside ngspice through d_cosim |
+| OpenROAD-flow-scripts with Yosys and OpenROAD (`$FLOW_HOME`, default /opt/orfs/flow) | the kit's stock flow for tune_ctrl (`make flow`), read by the tune_flow bench |
 | GNU make | the build |
 
 ## Layout of the repository
