@@ -90,9 +90,9 @@ tune_ctrl in d_cosim, extracted gm_cell and the schematics of the other blocks):
 .. include:: tables/calibrations.rst
 
 The code tracks no temperature. At a calibrated code the cutoff moves -0.29 %/K near -20 C and -0.27
-to -0.28 %/K near 85 C (``make tune-records``, code 56 at tt, both modes), so a calibration should be
+to -0.28 %/K near 85 C (``make tune-records``, code 55 at tt, both modes), so a calibration should be
 repeated at each receiver wake-up and whenever the die may have moved by a kelvin. A 5 MHz tone at
--50 dBFS on the input during a calibration left the search's result unchanged at tt.
+-50 dBFS on the input during a calibration left the code unchanged at tt.
 
 Modes
 -----

@@ -697,7 +697,7 @@ Conditions of the calibrated mode
 backs the port table's conditions. With 0.5 pF and with 2 pF on each output in place of 1 pF, the
 calibrations at slow_hot and fast_cold set the same codes as with 1 pF (12 and 112), so the next
 stage's load is out of the loop. A 5 MHz tone at -50 dBFS of the narrow full scale on the input, in
-step with the calibration's tone, left the code at tt unchanged (56). At that code the cutoff moves
+step with the calibration's tone, left the code at tt unchanged (55). At that code the cutoff moves
 -0.29 %/K between -20 and 0 C in both modes, and -0.27 (narrow) and -0.28 %/K (wide) between 60 and
 85 C.
 

@@ -108,17 +108,15 @@ three sigma of 30 samples at tt (limit 0.4 mV), and with CAL low the injector, t
 and the detector draw at most 22 nA, 120 nA and 143 nA (fast_hot, leakage). Held at code 0 and at
 code 127, the detector reads too fast and too slow in every vote at the five corners (detector_ends).
 
-The conditions of the port table rest on records of `make tune-records` (doc/records), made with
-the previous correction (K = 72, H = 2000), which does not change a search's result: with 0.5 pF and
+The conditions of the port table rest on records of `make tune-records` (doc/records): with 0.5 pF and
 2 pF on each output in place of 1 pF the calibrations at slow_hot and fast_cold set the same codes
-(tune_load.txt), a 5 MHz tone at -50 dBFS on the input left the search at tt unchanged, and a CAL
+(tune_load.txt), a 5 MHz tone at -50 dBFS on the input left the code at tt unchanged (55), and a CAL
 tied high from power-up calibrated once, to the same code, 12.95 us after the reset's release
 (tune_tt.txt). Within a calibration every off plate sits at VSS: after an MSB step the detector's
 difference is within 0.007 code of the same code held from power-up at the first vote, and it moves
 by at most 0.033 code over 20 us (`make plate-steps` at slow_hot, plate_steps.txt).
 
-The code tracks no temperature. At the code of a calibration at tt (56 with the previous correction)
-the cutoff moves -0.29 %/K near -20 C and -0.27 (narrow) to -0.28 (wide) %/K near 85 C (tune_drift
+The code tracks no temperature. At the code of a calibration at tt (55) the cutoff moves -0.29 %/K near -20 C and -0.27 (narrow) to -0.28 (wide) %/K near 85 C (tune_drift
 in doc/records/tune_tt.txt), so after a calibration at slow_cold, 0.07 % inside the row, a few tenths
 of a kelvin reach its edge, and at tt about 7 K. Calibrate at every receiver wake-up, and again
 whenever the die may have moved by a kelvin.
