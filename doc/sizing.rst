@@ -681,14 +681,13 @@ slow_hot with the strobes at 5 MHz, steps the code's MSB down (66 to 2, next to 
 66) at 3 us, and compares the replica's sampled difference D at each following period with the same
 code held from power-up. It also holds the stepped-down code for 20 us.
 
-D falls by 0.82 mV a code at the lock. From the first vote on (three periods after the step), D
-after the MSB-down step is within 1.8 uV (0.002 code) of the held code and within 0.04 code at every
-later vote, and after the MSB-up step within 5.7 uV (0.007 code) and 0.03 code. Over the 20 us hold
-it moves by at most 0.033 code. The step kicks X's common mode by 2.7 mV (down) and 9.7 mV (up) and
-Y's by 2.6 and 2.5 mV, and at the first vote X is back within 0.1 and 3.8 mV and Y within 0.15 and
-0.8 mV. The first cut's keeper, in the same kind of run at slow_hot (code 63 stepped to 3), moved D
-from +2.22 mV at the first vote to -0.43 mV at the last and -0.76 mV 6 us later, against -1.00 mV
-held.
+D falls by 0.85 mV a code at the lock. From the first vote on (three periods after the step), D
+after the MSB-down step is within 8.7 uV (0.010 code) of the held code at every vote, and after the
+MSB-up step within 0.9 uV (0.001 code) at the first vote and 0.014 code at the later ones. Over the
+20 us hold it moves by at most 0.031 code. The step kicks X's common mode by 2.6 mV (down) and 13.5 mV
+(up) and Y's by 2.5 and 5.5 mV, and at the first vote both are back within 0.12 mV. The first cut's
+keeper, in the same kind of run at slow_hot (code 63 stepped to 3), moved D from +2.22 mV at the first
+vote to -0.43 mV at the last and -0.76 mV 6 us later, against -1.00 mV held.
 
 Conditions of the calibrated mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -113,8 +113,8 @@ The conditions of the port table rest on records of `make tune-records` (doc/rec
 (tune_load.txt), a 5 MHz tone at -50 dBFS on the input left the code at tt unchanged (55), and a CAL
 tied high from power-up calibrated once, to the same code, 12.95 us after the reset's release
 (tune_tt.txt). Within a calibration every off plate sits at VSS: after an MSB step the detector's
-difference is within 0.007 code of the same code held from power-up at the first vote, and it moves
-by at most 0.033 code over 20 us (`make plate-steps` at slow_hot, plate_steps.txt).
+difference is within 0.010 code of the same code held from power-up from the first vote on, and it
+moves by at most 0.031 code over 20 us (`make plate-steps` at slow_hot, plate_steps.txt).
 
 The code tracks no temperature. At the code of a calibration at tt (55) the cutoff moves -0.29 %/K near -20 C and -0.27 (narrow) to -0.28 (wide) %/K near 85 C (tune_drift
 in doc/records/tune_tt.txt), so after a calibration at slow_cold, 0.07 % inside the row, a few tenths
