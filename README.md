@@ -216,7 +216,7 @@ wall and CPU time. Runs outside CI, each recorded in doc/:
 | `make calibrated-tables` | doc/tables/calibrations.rst, lock_terms.rst and loads.rst from doc/records |
 | `make flow-plot` | doc/tune_ctrl.png from the routed logic |
 
-CI time, clean-clone run of `.ci/run` at a36b03a on 8 cores with an empty HOME and nothing else on the machine: 1326 s wall and 7563 s of CPU (126 CPU-minutes, user and system, children included), 2026-12-26. The five calibration transients (trapezoidal rule, 2 ns step ceiling, about 9 minutes a corner on one thread), the detector's end bench and its fault at five corners, and the sampled rows set it. On 2 cores the CPU time bounds the wall time near 65 minutes, inside CI's 120.
+CI time, clean-clone runs of `.ci/run` on 8 cores with an empty HOME and nothing else on the machine, 2026-12-26: 1326 s wall and 7563 s of CPU (126 CPU-minutes, user and system, children included) at a36b03a, and 1370 s and 7843 s at 4ccce0a. The five calibration transients (trapezoidal rule, 2 ns step ceiling, about 9 minutes a corner on one thread), the detector's end bench and its fault at five corners, and the sampled rows set it. On 2 cores the CPU time bounds the wall time near 65 minutes, inside CI's 120.
 
 ## Tools
 
