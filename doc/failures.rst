@@ -446,3 +446,17 @@ The lock-terms script took the cutoff 3 dB under the gain at 1 MHz, the tune ben
 10 kHz. At fast_hot the open units' switches conduct below threshold (about 17 nS a weight), so the
 open units carry more of their capacitance at low frequency, and the two references part by 0.8 %.
 The script now reads the cutoff as the tune bench does.
+
+Bench faults found while closing the loop
+-----------------------------------------
+
+Four benches of this revision failed on their first runs, each from a slip in the bench, not the
+design. The detector's end bench wrote ``detector_ends_code$end.txt``, which ngspice reads as a
+variable named ``end.txt``, so it now writes without the extension. The lock-terms deck kept the
+static tone's first offset in a vector of the first operating point's plot, which the next ``op``
+hides, so the offset is now carried in a variable. The tune bench with CAL tied high looked for DONE
+to fall after the reset, where the logic holds it low from the reset on, so in that case it reads
+DONE low just after the reset instead. The first plate-step record compared codes 63 and 64, where
+D at slow_hot is near its extreme and moves only 0.05 mV a code, so microvolts read as tenths of a
+code. The record now steps to and from code 2, next to the slow_hot lock, where D moves 0.85 mV a
+code.
